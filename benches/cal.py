@@ -1,0 +1,168 @@
+# ==========================================================================
+# cal.py  whole-IP calibration from power-up, then AC at the code
+# ==========================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from aldquad import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
+VDD = float(os.environ["SIGNOFF_VDD"])
+
+RAMP_US = 2.0            # supply ramp, 0 to vdd
+RESET_LOW_US = 25.0      # minimum reset-low time after the supply passes 90 %
+WINDOW_US = 62.0         # calibration window after reset release
+RELEASE_US = 0.9 * RAMP_US + RESET_LOW_US
+
+CIRCUIT = f"""
+.include "{os.environ['SIGNOFF_HEADER']}"
+.include "{os.environ['SIGNOFF_NETLIST']}"
+.include "{ROOT}/cells/core.spice"
+.include "{ROOT}/cells/aldquad.spice"
+
+xdut      vin notch allpass lowpass bandpass highpass vcm strobe cmp
++         code0 code1 code2 code3 code4 code5 vdd 0  aldquad
+
+cnotch    notch     0  20f
+callpass  allpass   0  20f
+chighpass highpass  0  20f
+clowpass  lowpass   0  50f
+cband     bandpass  0  50f
+"""
+
+# --------------------------------------------------------------------------
+# Calibration transient
+# --------------------------------------------------------------------------
+# The run starts at time zero with every node and capacitor at 0 V (uic),
+# so the power-up state of the filter is part of the calibration.
+TRANSIENT = f"""cal  aldquad calibration from power-up
+{CIRCUIT}
+vsupply   vdd      0      pwl(0 0 {RAMP_US}u {VDD})
+vtone     tone     vcm    dc 0 sin(0 0.2 1meg)
+rtone     tone     vin    1k
+vstrobe   strobes  0      pulse(0 {VDD} 2.999u 2n 2n 498n 1u)
+rstrobe   strobes  strobe 1k
+vreset    resets   0      pwl(0 0 {RELEASE_US - 0.001}u 0 {RELEASE_US + 0.001}u {VDD})
+
+* SAR in the loop
+aclock    [strobe resets cmp]  [clockd resetd cmpd]  toDigital
+.model toDigital adc_bridge(in_low={VDD / 2} in_high={VDD / 2} rise_delay=1n fall_delay=1n)
+asar      [clockd resetd cmpd]  [doned sar5 sar4 sar3 sar2 sar1 sar0]  sar
+.model sar d_cosim(simulation="{ROOT}/build/sar_cosim.so" delay=1n)
+adrive    [doned sar5 sar4 sar3 sar2 sar1 sar0]  [done codes5 codes4 codes3 codes2 codes1 codes0]  toAnalog
+.model toAnalog dac_bridge(out_low=0 out_high={VDD} out_undef={VDD / 2} t_rise=2n t_fall=2n)
+rcode0    codes0   code0  1k
+rcode1    codes1   code1  1k
+rcode2    codes2   code2  1k
+rcode3    codes3   code3  1k
+rcode4    codes4   code4  1k
+rcode5    codes5   code5  1k
+ccmp      cmp      0      10f
+
+.control
+save done code0 code1 code2 code3 code4 code5 bandpass vcm
+tran 5n {RELEASE_US + WINDOW_US}u 0 20n uic
+meas tran done_at when v(done)={VDD / 2} rise=1
+let done_us = done_at * 1e6 - {RELEASE_US}
+print done_us
+let code = 0
+let bit = 0
+while bit < 6
+  meas tran level find v(code$&bit) at={(RELEASE_US + WINDOW_US) * 1e-6}
+  if level > {VDD / 2}
+    let code = code + 2 ^ bit
+  end
+  let bit = bit + 1
+end
+print code
+.endc
+.end
+"""
+
+# --------------------------------------------------------------------------
+# AC at a fixed code
+# --------------------------------------------------------------------------
+ACDECK = """cal_ac  aldquad AC at a fixed code
+{circuit}
+vsupply   vdd      0      {vdd}
+vtone     tone     vcm    dc 0 ac 1
+rtone     tone     vin    1k
+vstrobe   strobe   0      0
+{codes}
+.control
+set wr_singlescale
+set wr_vecnames
+ac {sweep}
+{record}
+.endc
+.end
+"""
+
+
+def simulate(name, text):
+    deck = FOLDER / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=FOLDER, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (FOLDER / f"{name}.log").write_text(log)
+    trouble = re.findall(r"(?im)^.*(?:error|failed|aborted|timestep too small).*$", log)
+    if done.returncode != 0 or trouble:
+        raise measure.MeasureError(f"{name}: ngspice failed ({trouble[:2] or done.returncode}); see {deck.with_suffix('.log')}")
+    return log
+
+
+def figure(log, name):
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    if not found:
+        raise measure.MeasureError(f"no {name} in the log")
+    return float(found[-1])
+
+
+def ac_deck(code, sweep, record):
+    codes = [f"vcode{bit}   code{bit}  0  {VDD if code >> bit & 1 else 0}" for bit in range(6)]
+    return ACDECK.format(circuit=CIRCUIT, vdd=VDD, codes="\n".join(codes), sweep=sweep, record=record)
+
+
+def phase_at_1mhz(code):
+    """Band-pass phase at 1 MHz in degrees; positive means the tone lies below f0."""
+    record = "let response = (v(bandpass) - v(vcm)) / (v(vin) - v(vcm))\nprint vp(response)"
+    log = simulate(f"search{code}", ac_deck(code, "lin 1 1meg 1meg", record))
+    return figure(log, r"vp\(response\)")
+
+
+def main():
+    log = simulate("cal_tran", TRANSIENT)
+    done_us, code = figure(log, "done_us"), int(figure(log, "code"))
+
+    # The code that AC alone picks, by the same sign chain
+    ideal = 0
+    for bit in reversed(range(6)):
+        trial = ideal | 1 << bit
+        if phase_at_1mhz(trial) > 0:
+            ideal = trial
+
+    record = "wrdata cal_ac.txt v(bandpass) v(vin) v(vcm)"
+    simulate("cal_ac", ac_deck(code, "dec 200 100k 10meg", record))
+    freq, table = measure.read_table(FOLDER / "cal_ac.txt", ["v(bandpass)", "v(vin)", "v(vcm)"], complex_data=True)
+    response = (table["v(bandpass)"] - table["v(vcm)"]) / (table["v(vin)"] - table["v(vcm)"])
+    f0, q, _ = measure.fit_bandpass(freq, response)
+
+    print(f"done_us = {done_us:.4g}")
+    print(f"code = {code}")
+    print(f"ideal_code = {ideal}")
+    print(f"code_error = {abs(code - ideal)}")
+    print(f"f0_mhz = {f0 / 1e6:.5g}")
+    print(f"q = {q:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,47 @@
+outputs  AC of the five aldquad outputs at code 24
+* ==========================================================================
+* outputs.sp  AC of the five outputs at code 24
+* ==========================================================================
+.include ../cells/core.spice
+.include ../cells/aldquad.spice
+
+* --------------------------------------------------------------------------
+* Supply, tone and strobe
+* --------------------------------------------------------------------------
+vsupply   vdd      0      {vdd}
+vtone     tone     vcm    dc 0 ac 1
+rtone     tone     vin    1k
+vstrobe   strobes  0      0
+rstrobe   strobes  strobe 1k
+
+* --------------------------------------------------------------------------
+* Code 24
+* --------------------------------------------------------------------------
+vcode     high     0      {vdd}
+rcode0    code0    0      1k
+rcode1    code1    0      1k
+rcode2    code2    0      1k
+rcode3    code3    high   1k
+rcode4    code4    high   1k
+rcode5    code5    0      1k
+
+xdut      vin notch allpass lowpass bandpass highpass vcm strobe cmp
++         code0 code1 code2 code3 code4 code5 vdd 0  aldquad
+
+* --------------------------------------------------------------------------
+* Next-stage gate loads
+* --------------------------------------------------------------------------
+cnotch    notch     0  20f
+callpass  allpass   0  20f
+chighpass highpass  0  20f
+clowpass  lowpass   0  50f
+cband     bandpass  0  50f
+ccmp      cmp       0  10f
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 100 20k 50meg
+wrdata outputs.txt v(notch) v(allpass) v(lowpass) v(bandpass) v(highpass) v(vin) v(vcm)
+.endc
+.end

@@ -1,0 +1,56 @@
+overload  aldquad recovery from an input overload
+* ==========================================================================
+* overload.sp  band-pass recovery after input overload
+* ==========================================================================
+.include ../cells/core.spice
+.include ../cells/aldquad.spice
+
+* --------------------------------------------------------------------------
+* Supply and tone
+* --------------------------------------------------------------------------
+* Ten cycles at 1.4 Vpp drive every DDCC+ into its current limits, then the
+* 400 mVpp calibration tone follows. The second run keeps 400 mVpp throughout.
+.param burst=0.7
+vsupply   vdd      0      {vdd}
+btone     tone     vcm    v = (time < 10u ? burst : 0.2) * sin(2 * pi * 1e6 * time)
+rtone     tone     vin    1k
+vstrobe   strobes  0      0
+rstrobe   strobes  strobe 1k
+
+* --------------------------------------------------------------------------
+* Code 24
+* --------------------------------------------------------------------------
+vcode     high     0      {vdd}
+rcode0    code0    0      1k
+rcode1    code1    0      1k
+rcode2    code2    0      1k
+rcode3    code3    high   1k
+rcode4    code4    high   1k
+rcode5    code5    0      1k
+
+xdut      vin notch allpass lowpass bandpass highpass vcm strobe cmp
++         code0 code1 code2 code3 code4 code5 vdd 0  aldquad
+
+* --------------------------------------------------------------------------
+* Next-stage gate loads
+* --------------------------------------------------------------------------
+cnotch    notch     0  20f
+callpass  allpass   0  20f
+chighpass highpass  0  20f
+clowpass  lowpass   0  50f
+cband     bandpass  0  50f
+ccmp      cmp       0  10f
+
+.control
+save bandpass lowpass vcm
+tran 5n 30u 0 10n
+meas tran after_burst pp v(bandpass) from=25u to=30u
+set burst_pp = "$&after_burst"
+alterparam burst=0.2
+reset
+tran 5n 30u 0 10n
+meas tran steady pp v(bandpass) from=25u to=30u
+let recovery = $burst_pp / steady
+print recovery
+.endc
+.end

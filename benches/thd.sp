@@ -1,0 +1,57 @@
+thd  aldquad band-pass THD with 200 mVpp at f0
+* ==========================================================================
+* thd.sp  band-pass THD with 200 mVpp at f0
+* ==========================================================================
+.include ../cells/core.spice
+.include ../cells/aldquad.spice
+
+* --------------------------------------------------------------------------
+* Supply and tone
+* --------------------------------------------------------------------------
+vsupply   vdd      0      {vdd}
+vtone     tone     vcm    dc 0 ac 1 sin(0 0.1 1meg)
+rtone     tone     vin    1k
+vstrobe   strobes  0      0
+rstrobe   strobes  strobe 1k
+
+* --------------------------------------------------------------------------
+* Code 8
+* --------------------------------------------------------------------------
+* Code 8 brings f0 near 1 MHz at the slow corner, where this row is judged.
+vcode     high     0      {vdd}
+rcode0    code0    0      1k
+rcode1    code1    0      1k
+rcode2    code2    0      1k
+rcode3    code3    high   1k
+rcode4    code4    0      1k
+rcode5    code5    0      1k
+
+xdut      vin notch allpass lowpass bandpass highpass vcm strobe cmp
++         code0 code1 code2 code3 code4 code5 vdd 0  aldquad
+
+* --------------------------------------------------------------------------
+* Next-stage gate loads
+* --------------------------------------------------------------------------
+cnotch    notch     0  20f
+callpass  allpass   0  20f
+chighpass highpass  0  20f
+clowpass  lowpass   0  50f
+cband     bandpass  0  50f
+ccmp      cmp       0  10f
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* band-pass phase zero
+ac dec 400 300k 3meg
+let response = (v(bandpass) - v(vcm)) / (v(vin) - v(vcm))
+meas ac phase_zero_hz when vp(response)=0
+alter @vtone[sin] = [ 0 0.1 $&phase_zero_hz ]
+
+* 20 us to settle, then 10 cycles for the FFT
+save v(bandpass) v(vin) v(vcm)
+tran 2n 30u 0 2n
+wrdata thd.txt v(bandpass) v(vin) v(vcm)
+.endc
+.end
