@@ -73,7 +73,7 @@ print done_us
 let code = 0
 let bit = 0
 while bit < 6
-  meas tran level find v(code$&bit) at={(RELEASE_US + WINDOW_US) * 1e-6}
+  meas tran level find v(code$&bit) at={(RELEASE_US + WINDOW_US - 0.5) * 1e-6}
   if level > {VDD / 2}
     let code = code + 2 ^ bit
   end
@@ -85,20 +85,46 @@ print code
 """
 
 # --------------------------------------------------------------------------
-# AC at a fixed code
+# AC search and AC at the calibrated code
 # --------------------------------------------------------------------------
-ACDECK = """cal_ac  aldquad AC at a fixed code
+# The search tries each bit from the MSB and keeps it while the band-pass
+# phase at 1 MHz is positive, the sign chain that the SAR follows.
+ACDECK = """cal_ac  aldquad code search by AC and AC at the calibrated code
 {circuit}
+.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0
 vsupply   vdd      0      {vdd}
 vtone     tone     vcm    dc 0 ac 1
 rtone     tone     vin    1k
 vstrobe   strobe   0      0
-{codes}
+vcode0    code0    0      {{bit0 * vdd}}
+vcode1    code1    0      {{bit1 * vdd}}
+vcode2    code2    0      {{bit2 * vdd}}
+vcode3    code3    0      {{bit3 * vdd}}
+vcode4    code4    0      {{bit4 * vdd}}
+vcode5    code5    0      {{bit5 * vdd}}
+
 .control
 set wr_singlescale
 set wr_vecnames
-ac {sweep}
-{record}
+let ideal_code = 0
+let bit = 5
+while bit >= 0
+  alterparam bit$&bit = 1
+  reset
+  ac lin 1 1meg 1meg
+  let response = (v(bandpass) - v(vcm)) / (v(vin) - v(vcm))
+  if ph(response) > 0
+    let const.ideal_code = const.ideal_code + 2 ^ bit
+  else
+    alterparam bit$&bit = 0
+  end
+  let const.bit = const.bit - 1
+end
+print const.ideal_code
+{final}
+reset
+ac dec 200 100k 10meg
+wrdata cal_ac.txt v(bandpass) v(vin) v(vcm)
 .endc
 .end
 """
@@ -123,31 +149,13 @@ def figure(log, name):
     return float(found[-1])
 
 
-def ac_deck(code, sweep, record):
-    codes = [f"vcode{bit}   code{bit}  0  {VDD if code >> bit & 1 else 0}" for bit in range(6)]
-    return ACDECK.format(circuit=CIRCUIT, vdd=VDD, codes="\n".join(codes), sweep=sweep, record=record)
-
-
-def phase_at_1mhz(code):
-    """Band-pass phase at 1 MHz in degrees; positive means the tone lies below f0."""
-    record = "let response = (v(bandpass) - v(vcm)) / (v(vin) - v(vcm))\nprint vp(response)"
-    log = simulate(f"search{code}", ac_deck(code, "lin 1 1meg 1meg", record))
-    return figure(log, r"vp\(response\)")
-
-
 def main():
     log = simulate("cal_tran", TRANSIENT)
     done_us, code = figure(log, "done_us"), int(figure(log, "code"))
 
-    # The code that AC alone picks, by the same sign chain
-    ideal = 0
-    for bit in reversed(range(6)):
-        trial = ideal | 1 << bit
-        if phase_at_1mhz(trial) > 0:
-            ideal = trial
-
-    record = "wrdata cal_ac.txt v(bandpass) v(vin) v(vcm)"
-    simulate("cal_ac", ac_deck(code, "dec 200 100k 10meg", record))
+    final = "\n".join(f"alterparam bit{bit} = {code >> bit & 1}" for bit in range(6))
+    log = simulate("cal_ac", ACDECK.format(circuit=CIRCUIT, vdd=VDD, final=final))
+    ideal = int(figure(log, "const.ideal_code"))
     freq, table = measure.read_table(FOLDER / "cal_ac.txt", ["v(bandpass)", "v(vin)", "v(vcm)"], complex_data=True)
     response = (table["v(bandpass)"] - table["v(vcm)"]) / (table["v(vin)"] - table["v(vcm)"])
     f0, q, _ = measure.fit_bandpass(freq, response)

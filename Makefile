@@ -1,0 +1,47 @@
+# ==========================================================================
+# Makefile  build and test targets
+# ==========================================================================
+
+BUILD   := build
+SAR     := rtl/sar_cal.sv rtl/sar_cosim.sv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl sar-test sim test
+
+all: rtl
+
+# ------------------------------------------------------------
+# ---- d_cosim library ----
+# ------------------------------------------------------------
+
+# vlnggen names its library after the first argument that ends in .v and
+# would otherwise write ".so", so the wrapper is copied under that name.
+# ngspice exits 0 even when vlnggen fails, so the library is tested for.
+rtl: $(BUILD)/sar_cosim.so
+
+$(BUILD)/sar_cosim.so: $(SAR)
+	mkdir -p $(BUILD)
+	rm -rf $(BUILD)/sar_cosim_obj_dir $@
+	cp rtl/sar_cosim.sv $(BUILD)/sar_cosim.v
+	cd $(BUILD) && ngspice vlnggen -- --top-module sar_cosim sar_cosim.v $(CURDIR)/rtl/sar_cal.sv
+	test -f $@
+
+# ------------------------------------------------------------
+# ---- Logic bench ----
+# ------------------------------------------------------------
+
+sar-test: $(SAR) rtl/tb_sar_cal.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -o $(BUILD)/tb_sar_cal.vvp rtl/sar_cal.sv rtl/tb_sar_cal.sv
+	vvp -n $(BUILD)/tb_sar_cal.vvp
+
+# ------------------------------------------------------------
+# ---- Calibration and sign-off ----
+# ------------------------------------------------------------
+
+sim: rtl
+	signoff sim signoff/aldquad.toml cal --corner tt
+
+test: rtl
+	python3 -m pytest -q tests
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
