@@ -1,0 +1,162 @@
+ddcc_range: DDCC+ input range, X error, loop gain and compression
+* ==========================================================================
+* ddcc_range.sp  DDCC+ range, X error and compression
+* ==========================================================================
+.include ../cells/ddcc.spice
+
+* ------------------------------------------------------------
+* ---- Supplies and sweep sources ----
+* ------------------------------------------------------------
+vsup    vdd     0       {vdd}
+vcm     cm      0       {0.67*vdd}
+vstep   step    0       0
+bup     up      0       v = v(cm) + v(step)
+bhalfp  halfp   0       v = v(cm) + v(step)/2
+bhalfm  halfm   0       v = v(cm) - v(step)/2
+
+* ------------------------------------------------------------
+* ---- Sweeps ----
+* ------------------------------------------------------------
+* X carries the ddcc3 load (40 k plus one gate), the only X node that swings
+* 0.92 Vpp in the filter.
+
+* common mode: y1 = y2 = y3 = vcm + step
+ibc     vdd     biasc   5u
+rcy1    up      y1_c    1k
+rcy2    up      y2_c    1k
+rcy3    up      y3_c    1k
+xc      y1_c y2_c y3_c x_c z_c biasc vdd 0 ddcc
+xrc     x_c     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
+cc      x_c     cm      20f
+vzc     z_c     cm      0
+
+* pair A: y1 - y2 = step, y3 = vcm
+iba     vdd     biasa   5u
+ray1    halfp   y1_a    1k
+ray2    halfm   y2_a    1k
+ray3    cm      y3_a    1k
+xa      y1_a y2_a y3_a x_a z_a biasa vdd 0 ddcc
+xra     x_a     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
+ca      x_a     cm      20f
+vza     z_a     cm      0
+
+* pair B: y3 = vcm + step, y1 = y2 = vcm
+ibb     vdd     biasb   5u
+rby1    cm      y1_b    1k
+rby2    cm      y2_b    1k
+rby3    up      y3_b    1k
+xb      y1_b y2_b y3_b x_b z_b biasb vdd 0 ddcc
+xrb     x_b     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
+cb      x_b     cm      20f
+vzb     z_b     cm      0
+
+* ------------------------------------------------------------
+* ---- Loop gain and supply current ----
+* ------------------------------------------------------------
+* 10 k load, the lowest loop gain of the three core cells
+ibg     vdd     biasg   5u
+vsg     ing     cm      dc 0 ac 1
+rgy1    ing     y1_g    1k
+rgy2    cm      y2_g    1k
+rgy3    cm      y3_g    1k
+vddg    vdd     vdd_g   0
+xg      y1_g y2_g y3_g x_g z_g biasg vdd_g 0 ddcc
+xrg     x_g     cm      0       sky130_fd_pr__res_high_po w=1 l=29.6
+cg      x_g     cm      20f
+vzg     z_g     cm      0
+
+* ------------------------------------------------------------
+* ---- Calibration tone ----
+* ------------------------------------------------------------
+* The same cell at 0.46 V and at 46 mV peak, each with x and z loaded by
+* 40 k, so z repeats the x swing.
+ibl     vdd     biasl   5u
+vtl     tonel   cm      dc 0 sin(0 0.46 1meg)
+rly1    tonel   y1_l    1k
+rly2    cm      y2_l    1k
+rly3    cm      y3_l    1k
+xl      y1_l y2_l y3_l x_l z_l biasl vdd 0 ddcc
+xrlx    x_l     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
+clx     x_l     cm      20f
+xrlz    z_l     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
+clz     z_l     0       50f
+
+ibs     vdd     biass   5u
+vts     tones   cm      dc 0 sin(0 0.046 1meg)
+rsy1    tones   y1_s    1k
+rsy2    cm      y2_s    1k
+rsy3    cm      y3_s    1k
+xs      y1_s y2_s y3_s x_s z_s biass vdd 0 ddcc
+xrsx    x_s     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
+csx     x_s     cm      20f
+xrsz    z_s     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
+csz     z_s     0       50f
+
+* ------------------------------------------------------------
+* ---- Analysis ----
+* ------------------------------------------------------------
+.control
+set num_threads=1
+
+op
+let idd = i(vddg)*1e6
+echo "idd_ua = $&idd"
+
+ac lin 1 1 1
+let hg = v(x_g)/v(y1_g)
+let tg = db(hg/(1 - hg))
+let loopdb = tg
+echo "loop_gain_db = $&loopdb"
+
+dc vstep -0.46 0.46 0.01
+let errc = 100*abs(v(x_c) - v(y1_c) + v(y2_c) - v(y3_c))/0.46
+let erra = 100*abs(v(x_a) - v(y1_a) + v(y2_a) - v(y3_a))/0.46
+let errb = 100*abs(v(x_b) - v(y1_b) + v(y2_b) - v(y3_b))/0.46
+meas dc worstc max errc
+meas dc worsta max erra
+meas dc worstb max errb
+* common mode, pair A, pair B
+echo "x_err_pct = $&worstc"
+echo "x_err_pct = $&worsta"
+echo "x_err_pct = $&worstb"
+
+* fundamental by correlation over the last four periods
+tran 2n 6u 0 2n
+let xl = v(x_l) - v(cm)
+let zl = v(z_l) - v(cm)
+let xs = v(x_s) - v(cm)
+let zs = v(z_s) - v(cm)
+let sine = sin(2*pi*1e6*time)
+let cosine = cos(2*pi*1e6*time)
+let xls = xl*sine
+let xlc = xl*cosine
+let zls = zl*sine
+let zlc = zl*cosine
+let xss = xs*sine
+let xsc = xs*cosine
+let zss = zs*sine
+let zsc = zs*cosine
+meas tran ixls integ xls from=2u to=6u
+meas tran ixlc integ xlc from=2u to=6u
+meas tran izls integ zls from=2u to=6u
+meas tran izlc integ zlc from=2u to=6u
+meas tran ixss integ xss from=2u to=6u
+meas tran ixsc integ xsc from=2u to=6u
+meas tran izss integ zss from=2u to=6u
+meas tran izsc integ zsc from=2u to=6u
+let axl = sqrt(ixls^2 + ixlc^2)
+let azl = sqrt(izls^2 + izlc^2)
+let axs = sqrt(ixss^2 + ixsc^2)
+let azs = sqrt(izss^2 + izsc^2)
+let compx = 100*(1 - axl/(10*axs))
+let compz = 100*(1 - azl/(10*azs))
+let ampx = axl/2u
+let ampz = azl/2u
+echo "x_peak_v = $&ampx"
+echo "z_peak_v = $&ampz"
+* x, then z
+echo "compression_pct = $&compx"
+echo "compression_pct = $&compz"
+.endc
+
+.end
