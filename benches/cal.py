@@ -88,7 +88,10 @@ print code
 # AC search and AC at the calibrated code
 # --------------------------------------------------------------------------
 # The search tries each bit from the MSB and keeps it while the band-pass
-# phase at 1 MHz is positive, the sign chain that the SAR follows.
+# phase at 1 MHz is positive, the sign chain that the SAR follows. The
+# filter's DC equations also hold a latched solution that Newton iteration
+# can land on, so each operating point comes from a transient (optran,
+# which every reset clears).
 ACDECK = """cal_ac  aldquad code search by AC and AC at the calibrated code
 {circuit}
 .param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0
@@ -111,6 +114,7 @@ let bit = 5
 while bit >= 0
   alterparam bit$&bit = 1
   reset
+  optran 0 0 0 50n 40u 0
   ac lin 1 1meg 1meg
   let response = (v(bandpass) - v(vcm)) / (v(vin) - v(vcm))
   if ph(response) > 0
@@ -123,6 +127,7 @@ end
 print const.ideal_code
 {final}
 reset
+optran 0 0 0 50n 40u 0
 ac dec 200 100k 10meg
 wrdata cal_ac.txt v(bandpass) v(vin) v(vcm)
 .endc

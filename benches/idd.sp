@@ -40,6 +40,10 @@ cband     bandpass  0  50f
 ccmp      cmp       0  10f
 
 .control
+* The filter's DC equations also hold a latched solution (band-pass at one
+* rail, low-pass at the other) that Newton iteration can land on, so the
+* operating point is taken from a transient from power-up instead.
+optran 0 0 0 50n 40u 0
 set wr_singlescale
 set wr_vecnames
 save i(vsupply)

@@ -36,7 +36,9 @@ ccmp      cmp       0  10f
 * --------------------------------------------------------------------------
 * A second comparator of the same sample sees a ramp from -20 mV to +20 mV
 * over 40 strobes, so each decision steps 1 mV. Its offset is the ramp at
-* the strobe edge that gives the first 1.
+* the strobe edge that gives the first 1. Both inputs carry 8 pF as in the
+* top, so the kickback offset is included. Decisions need a tight reltol.
+.option reltol=1e-5
 vreference  reference  0          {0.67 * vdd}
 rreference  reference  minus      1k
 vramp       ramp       reference  pwl(0 -20m 1u -20m 41u 20m)
@@ -44,9 +46,15 @@ rramp       ramp       plus       1k
 vclock      clocks     0          pulse(0 {vdd} 999n 2n 2n 498n 1u)
 rclock      clocks     clock      1k
 xsearch     plus minus clock decision vdd 0  comparator
+cplus       plus       0          8p
+cminus      minus      0          8p
 cdecision   decision   0          10f
 
 .control
+* The filter's DC equations also hold a latched solution (band-pass at one
+* rail, low-pass at the other) that Newton iteration can land on, so the
+* operating point is taken from a transient from power-up instead.
+optran 0 0 0 50n 40u 0
 op
 let bp_offset_mv = (v(bandpass) - v(vcm)) * 1e3
 print bp_offset_mv
@@ -57,9 +65,10 @@ let response = (v(bandpass) - v(vcm)) / (v(vin) - v(vcm))
 meas ac centre_gain max vm(response)
 set gain = "$&centre_gain"
 
-save decision
+save decision vdd
 tran 5n 42u
-meas tran first_one when v(decision)={0.5 * vdd} rise=1
+let half = v(vdd)[0] / 2
+meas tran first_one when v(decision)=$&half rise=1
 let cmp_offset_mv = -20 + (floor(first_one * 1e6 + 0.001) - 1)
 print cmp_offset_mv
 let phase_err_rad = ($bp_offset - cmp_offset_mv) * 1e-3 / (0.2 * $gain)

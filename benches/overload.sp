@@ -42,12 +42,17 @@ cband     bandpass  0  50f
 ccmp      cmp       0  10f
 
 .control
+* The filter's DC equations also hold a latched solution (band-pass at one
+* rail, low-pass at the other) that Newton iteration can land on, so the
+* operating point is taken from a transient from power-up instead.
+optran 0 0 0 50n 40u 0
 save bandpass lowpass vcm
 tran 5n 30u 0 10n
 meas tran after_burst pp v(bandpass) from=25u to=30u
 set burst_pp = "$&after_burst"
 alterparam burst=0.2
 reset
+optran 0 0 0 50n 40u 0
 tran 5n 30u 0 10n
 meas tran steady pp v(bandpass) from=25u to=30u
 let recovery = $burst_pp / steady

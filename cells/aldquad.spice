@@ -24,7 +24,12 @@ xbias           ibias1 ibias2 ibias3 ibias4 ibias5 vref vdd vss  bias
 * --------------------------------------------------------------------------
 * Phase detector
 * --------------------------------------------------------------------------
-xcomparator     bandpass vcm strobe cmp vdd vss  comparator
+* The reference input gets the same 8 pF as the band-pass node, so the
+* StrongARM kickback lands equally on both inputs. Unequal loads gave
+* -10 mV to -14 mV of fixed offset.
+xcomparator     bandpass reference strobe cmp vdd vss  comparator
+xrreference     vcm       reference  vss  sky130_fd_pr__res_high_po w=1 l=61    $ 20 kOhm keeps 8 pF off the buffer's X node
+xcreference     reference vss             sky130_fd_pr__cap_mim_m3_1 w=63 l=63  $ 8 pF, matches C2 at code 24
 
 * --------------------------------------------------------------------------
 * Estimated wire loads
