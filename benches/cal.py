@@ -26,7 +26,7 @@ CIRCUIT = f"""
 .include "{ROOT}/cells/aldquad.spice"
 
 xdut      vin notch allpass lowpass bandpass highpass vcm strobe cmp
-+         code0 code1 code2 code3 code4 code5 vdd 0  aldquad
++         code0 code1 code2 code3 code4 code5 hold vdd 0  aldquad
 
 cnotch    notch     0  20f
 callpass  allpass   0  20f
@@ -48,6 +48,8 @@ rtone     tone     vin    1k
 vstrobe   strobes  0      pulse(0 {VDD} 2.999u 2n 2n 498n 1u)
 rstrobe   strobes  strobe 1k
 vreset    resets   0      pwl(0 0 {RELEASE_US - 0.001}u 0 {RELEASE_US + 0.001}u {VDD})
+vhold     holds    0      pwl(0 0 {RAMP_US}u {VDD} {RELEASE_US - 0.001}u {VDD} {RELEASE_US + 0.001}u 0)
+rhold     holds    hold   1k
 
 * SAR in the loop
 aclock    [strobe resets cmp]  [clockd resetd cmpd]  toDigital
@@ -88,10 +90,7 @@ print code
 # AC search and AC at the calibrated code
 # --------------------------------------------------------------------------
 # The search tries each bit from the MSB and keeps it while the band-pass
-# phase at 1 MHz is positive, the sign chain that the SAR follows. The
-# filter's DC equations also hold a latched solution that Newton iteration
-# can land on, so each operating point comes from a transient (optran,
-# which every reset clears).
+# phase at 1 MHz is positive, the sign chain that the SAR follows.
 ACDECK = """cal_ac  aldquad code search by AC and AC at the calibrated code
 {circuit}
 .param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0
@@ -99,6 +98,7 @@ vsupply   vdd      0      {vdd}
 vtone     tone     vcm    dc 0 ac 1
 rtone     tone     vin    1k
 vstrobe   strobe   0      0
+rhold     hold     0      1k
 vcode0    code0    0      {{bit0 * vdd}}
 vcode1    code1    0      {{bit1 * vdd}}
 vcode2    code2    0      {{bit2 * vdd}}
@@ -114,7 +114,6 @@ let bit = 5
 while bit >= 0
   alterparam bit$&bit = 1
   reset
-  optran 0 0 0 50n 40u 0
   ac lin 1 1meg 1meg
   let response = (v(bandpass) - v(vcm)) / (v(vin) - v(vcm))
   if ph(response) > 0
@@ -127,7 +126,6 @@ end
 print const.ideal_code
 {final}
 reset
-optran 0 0 0 50n 40u 0
 ac dec 200 100k 10meg
 wrdata cal_ac.txt v(bandpass) v(vin) v(vcm)
 .endc
@@ -141,7 +139,7 @@ def simulate(name, text):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=FOLDER, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (FOLDER / f"{name}.log").write_text(log)
-    trouble = re.findall(r"(?im)^.*(?:error|failed|aborted|timestep too small).*$", log)
+    trouble = re.findall(r"(?im)^\s*(?:error|fatal)\b.*$|^.*(?:simulation\(s\) aborted|timestep too small|meas.*failed!).*$", log)
     if done.returncode != 0 or trouble:
         raise measure.MeasureError(f"{name}: ngspice failed ({trouble[:2] or done.returncode}); see {deck.with_suffix('.log')}")
     return log

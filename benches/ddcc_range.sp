@@ -3,58 +3,93 @@ ddcc_range: DDCC+ input range, X error, loop gain and compression
 * ddcc_range.sp  DDCC+ range, X error and compression
 * ==========================================================================
 .include ../cells/ddcc.spice
+.include ../cells/ddcc_highpass.spice
+.include ../cells/bias.spice
 
 * ------------------------------------------------------------
-* ---- Supplies and sweep sources ----
+* ---- Supplies, bias and sweep sources ----
 * ------------------------------------------------------------
+* Two beta multipliers feed the eight cells, so every tail follows the
+* corner as in the IP. Their spare outputs are tied to vdd.
 vsup    vdd     0       {vdd}
 vcm     cm      0       {0.67*vdd}
+xbiasa  biasc biasa biasb biasg biasls vrefa vdd 0 bias
+xbiasb  biass biasc2 biasa2 biasb2 vdd vrefb vdd 0 bias
+vbiasl  biasls  biasl   0
 vstep   step    0       0
 bup     up      0       v = v(cm) + v(step)
 bhalfp  halfp   0       v = v(cm) + v(step)/2
 bhalfm  halfm   0       v = v(cm) - v(step)/2
 
 * ------------------------------------------------------------
-* ---- Sweeps ----
+* ---- Sweeps of ddcc3: 40 k plus one gate, +/-0.46 V ----
 * ------------------------------------------------------------
-* X carries the ddcc3 load (40 k plus one gate), the only X node that swings
-* 0.92 Vpp in the filter.
+* The high-pass node is the only X node that swings 0.92 Vpp in the filter.
 
 * common mode: y1 = y2 = y3 = vcm + step
-ibc     vdd     biasc   5u
 rcy1    up      y1_c    1k
 rcy2    up      y2_c    1k
 rcy3    up      y3_c    1k
-xc      y1_c y2_c y3_c x_c z_c biasc vdd 0 ddcc
+xc      y1_c y2_c y3_c x_c z_c biasc vdd 0 ddcc_highpass
 xrc     x_c     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
-cc      x_c     cm      20f
+cc      x_c     0       24f
 vzc     z_c     cm      0
 
 * pair A: y1 - y2 = step, y3 = vcm
-iba     vdd     biasa   5u
 ray1    halfp   y1_a    1k
 ray2    halfm   y2_a    1k
 ray3    cm      y3_a    1k
-xa      y1_a y2_a y3_a x_a z_a biasa vdd 0 ddcc
+xa      y1_a y2_a y3_a x_a z_a biasa vdd 0 ddcc_highpass
 xra     x_a     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
-ca      x_a     cm      20f
+ca      x_a     0       24f
 vza     z_a     cm      0
 
 * pair B: y3 = vcm + step, y1 = y2 = vcm
-ibb     vdd     biasb   5u
 rby1    cm      y1_b    1k
 rby2    cm      y2_b    1k
 rby3    up      y3_b    1k
-xb      y1_b y2_b y3_b x_b z_b biasb vdd 0 ddcc
+xb      y1_b y2_b y3_b x_b z_b biasb vdd 0 ddcc_highpass
 xrb     x_b     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
-cb      x_b     cm      20f
+cb      x_b     0       24f
 vzb     z_b     cm      0
+
+* ------------------------------------------------------------
+* ---- Sweeps of ddcc1 and ddcc2: 10 k plus one gate, +/-0.2 V ----
+* ------------------------------------------------------------
+* Notch and all-pass swing at most 0.4 Vpp, so these cells see half the
+* step of the sweeps above.
+bup2    up2     0       v = v(cm) + v(step)*0.2/0.46
+bhalfp2 halfp2  0       v = v(cm) + v(step)*0.1/0.46
+bhalfm2 halfm2  0       v = v(cm) - v(step)*0.1/0.46
+
+rc2y1   up2     y1_c2   1k
+rc2y2   up2     y2_c2   1k
+rc2y3   up2     y3_c2   1k
+xc2     y1_c2 y2_c2 y3_c2 x_c2 z_c2 biasc2 vdd 0 ddcc
+xrc2    x_c2    cm      0       sky130_fd_pr__res_high_po w=1 l=29.6
+cc2     x_c2    0       24f
+vzc2    z_c2    cm      0
+
+ra2y1   halfp2  y1_a2   1k
+ra2y2   halfm2  y2_a2   1k
+ra2y3   cm      y3_a2   1k
+xa2     y1_a2 y2_a2 y3_a2 x_a2 z_a2 biasa2 vdd 0 ddcc
+xra2    x_a2    cm      0       sky130_fd_pr__res_high_po w=1 l=29.6
+ca2     x_a2    0       24f
+vza2    z_a2    cm      0
+
+rb2y1   cm      y1_b2   1k
+rb2y2   cm      y2_b2   1k
+rb2y3   up2     y3_b2   1k
+xb2     y1_b2 y2_b2 y3_b2 x_b2 z_b2 biasb2 vdd 0 ddcc
+xrb2    x_b2    cm      0       sky130_fd_pr__res_high_po w=1 l=29.6
+cb2     x_b2    0       24f
+vzb2    z_b2    cm      0
 
 * ------------------------------------------------------------
 * ---- Loop gain and supply current ----
 * ------------------------------------------------------------
 * 10 k load, the lowest loop gain of the three core cells
-ibg     vdd     biasg   5u
 vsg     ing     cm      dc 0 ac 1
 rgy1    ing     y1_g    1k
 rgy2    cm      y2_g    1k
@@ -62,33 +97,31 @@ rgy3    cm      y3_g    1k
 vddg    vdd     vdd_g   0
 xg      y1_g y2_g y3_g x_g z_g biasg vdd_g 0 ddcc
 xrg     x_g     cm      0       sky130_fd_pr__res_high_po w=1 l=29.6
-cg      x_g     cm      20f
+cg      x_g     0       24f
 vzg     z_g     cm      0
 
 * ------------------------------------------------------------
 * ---- Calibration tone ----
 * ------------------------------------------------------------
-* The same cell at 0.46 V and at 46 mV peak, each with x and z loaded by
+* The ddcc3 cell at 0.46 V and at 46 mV peak, each with x and z loaded by
 * 40 k, so z repeats the x swing.
-ibl     vdd     biasl   5u
 vtl     tonel   cm      dc 0 sin(0 0.46 1meg)
 rly1    tonel   y1_l    1k
 rly2    cm      y2_l    1k
 rly3    cm      y3_l    1k
-xl      y1_l y2_l y3_l x_l z_l biasl vdd 0 ddcc
+xl      y1_l y2_l y3_l x_l z_l biasl vdd 0 ddcc_highpass
 xrlx    x_l     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
-clx     x_l     cm      20f
+clx     x_l     0       24f
 xrlz    z_l     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
 clz     z_l     0       50f
 
-ibs     vdd     biass   5u
 vts     tones   cm      dc 0 sin(0 0.046 1meg)
 rsy1    tones   y1_s    1k
 rsy2    cm      y2_s    1k
 rsy3    cm      y3_s    1k
-xs      y1_s y2_s y3_s x_s z_s biass vdd 0 ddcc
+xs      y1_s y2_s y3_s x_s z_s biass vdd 0 ddcc_highpass
 xrsx    x_s     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
-csx     x_s     cm      20f
+csx     x_s     0       24f
 xrsz    z_s     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
 csz     z_s     0       50f
 
@@ -100,25 +133,35 @@ set num_threads=1
 
 op
 let idd = i(vddg)*1e6
+let ibias = i(vbiasl)*1e6
+echo "ibias_ua = $&ibias"
 echo "idd_ua = $&idd"
 
 ac lin 1 1 1
 let hg = v(x_g)/v(y1_g)
-let tg = db(hg/(1 - hg))
-let loopdb = tg
+let loopdb = db(hg/(1 - hg))
 echo "loop_gain_db = $&loopdb"
 
 dc vstep -0.46 0.46 0.01
 let errc = 100*abs(v(x_c) - v(y1_c) + v(y2_c) - v(y3_c))/0.46
 let erra = 100*abs(v(x_a) - v(y1_a) + v(y2_a) - v(y3_a))/0.46
 let errb = 100*abs(v(x_b) - v(y1_b) + v(y2_b) - v(y3_b))/0.46
+let errc2 = 100*abs(v(x_c2) - v(y1_c2) + v(y2_c2) - v(y3_c2))/0.2
+let erra2 = 100*abs(v(x_a2) - v(y1_a2) + v(y2_a2) - v(y3_a2))/0.2
+let errb2 = 100*abs(v(x_b2) - v(y1_b2) + v(y2_b2) - v(y3_b2))/0.2
 meas dc worstc max errc
 meas dc worsta max erra
 meas dc worstb max errb
-* common mode, pair A, pair B
+meas dc worstc2 max errc2
+meas dc worsta2 max erra2
+meas dc worstb2 max errb2
+* ddcc3 common mode, pair A, pair B, then ddcc1 the same
 echo "x_err_pct = $&worstc"
 echo "x_err_pct = $&worsta"
 echo "x_err_pct = $&worstb"
+echo "x_err_pct = $&worstc2"
+echo "x_err_pct = $&worsta2"
+echo "x_err_pct = $&worstb2"
 
 * fundamental by correlation over the last four periods
 tran 2n 6u 0 2n

@@ -22,7 +22,8 @@ rcode4    code4    high   1k
 rcode5    code5    0      1k
 
 xdut      vin notch allpass lowpass bandpass highpass vcm strobe cmp
-+         code0 code1 code2 code3 code4 code5 vdd 0  aldquad
++         code0 code1 code2 code3 code4 code5 hold vdd 0  aldquad
+rhold     hold     0      1k
 
 cnotch    notch     0  20f
 callpass  allpass   0  20f
@@ -51,10 +52,6 @@ cminus      minus      0          8p
 cdecision   decision   0          10f
 
 .control
-* The filter's DC equations also hold a latched solution (band-pass at one
-* rail, low-pass at the other) that Newton iteration can land on, so the
-* operating point is taken from a transient from power-up instead.
-optran 0 0 0 50n 40u 0
 op
 let bp_offset_mv = (v(bandpass) - v(vcm)) * 1e3
 print bp_offset_mv

@@ -3,96 +3,118 @@ xloop: DDCC+ X follower loop gain at its four loads
 * xloop.sp  X follower loop gain of four DDCC+ loads
 * ==========================================================================
 .include ../cells/ddcc.spice
+.include ../cells/ddcc_highpass.spice
+.include ../cells/bias.spice
 
 * ------------------------------------------------------------
-* ---- Supplies and references ----
+* ---- Supplies, references and bias ----
 * ------------------------------------------------------------
+* The beta multiplier feeds every ibias, so the tails follow the corner
+* exactly as in the IP (near 3.5, 5 and 7.1 uA).
 vsup    vdd     0       {vdd}
 vcm     cm      0       {0.67*vdd}
+xbias   bias1s bias2 bias3 bias4 bias5 vref vdd 0 bias
+vbias1  bias1s  bias1   0
 
 * ------------------------------------------------------------
-* ---- ddcc1: 10 k plus one gate ----
+* ---- ddcc1: R1 plus one gate and wire ----
 * ------------------------------------------------------------
-ib1     vdd     bias1   5u
 vs1     in1     cm      dc 0 ac 1
 r1y1    in1     y1_1    1k
 r1y2    cm      y2_1    1k
 r1y3    cm      y3_1    1k
 x1      y1_1 y2_1 y3_1 x1 z1 bias1 vdd 0 ddcc
 xr1     x1      cm      0       sky130_fd_pr__res_high_po w=1 l=29.6
-c1      x1      cm      20f
+c1      x1      0       24f
 vz1     z1      cm      0
 
 * ------------------------------------------------------------
-* ---- ddcc2: 10 k plus one gate ----
+* ---- ddcc2: R2 plus one gate and wire ----
 * ------------------------------------------------------------
-ib2     vdd     bias2   5u
 vs2     in2     cm      dc 0 ac 1
 r2y1    in2     y1_2    1k
 r2y2    cm      y2_2    1k
 r2y3    cm      y3_2    1k
 x2      y1_2 y2_2 y3_2 x2 z2 bias2 vdd 0 ddcc
 xr2     x2      cm      0       sky130_fd_pr__res_high_po w=1 l=29.6
-c2      x2      cm      20f
+c2      x2      0       24f
 vz2     z2      cm      0
 
 * ------------------------------------------------------------
-* ---- ddcc3: 40 k plus one gate ----
+* ---- ddcc3: R3 (four units) plus one gate and wire ----
 * ------------------------------------------------------------
-ib3     vdd     bias3   5u
 vs3     in3     cm      dc 0 ac 1
 r3y1    in3     y1_3    1k
 r3y2    cm      y2_3    1k
 r3y3    cm      y3_3    1k
-x3      y1_3 y2_3 y3_3 x3 z3 bias3 vdd 0 ddcc
-xr3     x3      cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
-c3      x3      cm      20f
+x3      y1_3 y2_3 y3_3 x3 z3 bias3 vdd 0 ddcc_highpass
+xr3a    x3      r3ab    0       sky130_fd_pr__res_high_po w=1 l=29.6
+xr3b    r3ab    r3bc    0       sky130_fd_pr__res_high_po w=1 l=29.6
+xr3c    r3bc    r3cd    0       sky130_fd_pr__res_high_po w=1 l=29.6
+xr3d    r3cd    cm      0       sky130_fd_pr__res_high_po w=1 l=29.6
+c3      x3      0       24f
 vz3     z3      cm      0
 
 * ------------------------------------------------------------
-* ---- Signal-ground buffer: R1, R2, R3 and the vcm net ----
+* ---- Signal-ground buffer: z on x, R1, R2, R3 and the vcm net ----
 * ------------------------------------------------------------
-ib4     vdd     bias4   5u
 vs4     in4     cm      dc 0 ac 1
 r4y1    in4     y1_4    1k
 r4y2    cm      y2_4    1k
 r4y3    cm      y3_4    1k
-x4      y1_4 y2_4 y3_4 x4 z4 bias4 vdd 0 ddcc
+x4      y1_4 y2_4 y3_4 x4 x4 bias4 vdd 0 ddcc
 xr4a    x4      cm      0       sky130_fd_pr__res_high_po w=1 l=29.6
 xr4b    x4      cm      0       sky130_fd_pr__res_high_po w=1 l=29.6
-xr4c    x4      cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
-c4      x4      0       0.5p
-vz4     z4      cm      0
+xr4c    x4      cm      0       sky130_fd_pr__res_high_po w=1 l=118.4
+c4      x4      0       0.1p
+
+* ------------------------------------------------------------
+* ---- Buffer output impedance ----
+* ------------------------------------------------------------
+r5y1    cm      y1_5    1k
+r5y2    cm      y2_5    1k
+r5y3    cm      y3_5    1k
+x5      y1_5 y2_5 y3_5 x5 x5 bias5 vdd 0 ddcc
+xr5a    x5      cm      0       sky130_fd_pr__res_high_po w=1 l=29.6
+xr5b    x5      cm      0       sky130_fd_pr__res_high_po w=1 l=29.6
+xr5c    x5      cm      0       sky130_fd_pr__res_high_po w=1 l=118.4
+c5      x5      0       0.1p
+i5      0       x5      dc 0 ac 1
 
 * ------------------------------------------------------------
 * ---- Analysis ----
 * ------------------------------------------------------------
 * The only path from y1 to x runs through the follower loop, so the loop
-* gain is T = H/(1 - H) with H taken at the y1 gate.
+* gain is T = H/(1 - H) with H taken at the y1 gate. The lag of ddcc1 to
+* ddcc3 is that of Iz against Vy1 at 1 MHz, so it nets the Cx lead that Z
+* copies against the loop lag. The buffer has no Z of its own, so its lag is
+* that of Vx against Vy1.
 .control
 set num_threads=1
-ac dec 40 1k 1g
+
+op
+let ibias = i(vbias1)*1e6
+echo "ibias_ua = $&ibias"
+
+ac dec 40 10k 1g
 
 let h1 = v(x1)/v(y1_1)
 let h2 = v(x2)/v(y1_2)
 let h3 = v(x3)/v(y1_3)
 let h4 = v(x4)/v(y1_4)
-let t1 = h1/(1 - h1)
-let t2 = h2/(1 - h2)
-let t3 = h3/(1 - h3)
-let t4 = h4/(1 - h4)
-let tdb1 = db(t1)
-let tdb2 = db(t2)
-let tdb3 = db(t3)
-let tdb4 = db(t4)
-let tph1 = 180/pi*cph(t1)
-let tph2 = 180/pi*cph(t2)
-let tph3 = 180/pi*cph(t3)
-let tph4 = 180/pi*cph(t4)
-let hph1 = 180/pi*cph(h1)
-let hph2 = 180/pi*cph(h2)
-let hph3 = 180/pi*cph(h3)
-let hph4 = 180/pi*cph(h4)
+let tdb1 = db(h1/(1 - h1))
+let tdb2 = db(h2/(1 - h2))
+let tdb3 = db(h3/(1 - h3))
+let tdb4 = db(h4/(1 - h4))
+let tph1 = 180/pi*cph(h1/(1 - h1))
+let tph2 = 180/pi*cph(h2/(1 - h2))
+let tph3 = 180/pi*cph(h3/(1 - h3))
+let tph4 = 180/pi*cph(h4/(1 - h4))
+let lph1 = -180/pi*cph(i(vz1)/v(y1_1))
+let lph2 = -180/pi*cph(i(vz2)/v(y1_2))
+let lph3 = -180/pi*cph(i(vz3)/v(y1_3))
+let lph4 = -180/pi*cph(h4)
+let zmag = abs(v(x5))
 
 meas ac ugf1 when tdb1=0 fall=1
 meas ac ugf2 when tdb2=0 fall=1
@@ -102,10 +124,11 @@ meas ac phase1 find tph1 at=ugf1
 meas ac phase2 find tph2 at=ugf2
 meas ac phase3 find tph3 at=ugf3
 meas ac phase4 find tph4 at=ugf4
-meas ac lead1 find hph1 at=1e6
-meas ac lead2 find hph2 at=1e6
-meas ac lead3 find hph3 at=1e6
-meas ac lead4 find hph4 at=1e6
+meas ac lag1 find lph1 at=1e6
+meas ac lag2 find lph2 at=1e6
+meas ac lag3 find lph3 at=1e6
+meas ac lag4 find lph4 at=1e6
+meas ac zout find zmag at=1e6
 
 let pm1 = 180 + phase1
 let pm2 = 180 + phase2
@@ -125,10 +148,11 @@ echo "ugf_mhz = $&fu1"
 echo "ugf_mhz = $&fu2"
 echo "ugf_mhz = $&fu3"
 echo "ugf_mhz = $&fu4"
-echo "h_phase_1mhz_deg = $&lead1"
-echo "h_phase_1mhz_deg = $&lead2"
-echo "h_phase_1mhz_deg = $&lead3"
-echo "h_phase_1mhz_deg = $&lead4"
+echo "lag_deg = $&lag1"
+echo "lag_deg = $&lag2"
+echo "lag_deg = $&lag3"
+echo "lag_deg = $&lag4"
+echo "zout_ohm = $&zout"
 .endc
 
 .end

@@ -3,7 +3,7 @@
 * ==========================================================================
 
 .subckt aldquad vin notch allpass lowpass bandpass highpass vcm strobe cmp
-+ code0 code1 code2 code3 code4 code5 vdd vss
++ code0 code1 code2 code3 code4 code5 hold vdd vss
 
 * --------------------------------------------------------------------------
 * Filter core and trim banks
@@ -19,7 +19,35 @@ xtrim2          bandpass  code0 code1 code2 code3 code4 code5 vdd vss  trim
 * Z is tied to X so that the follower can source the 35 uA peak of the
 * resistor return currents, which is more than one X load supplies.
 xbuffer         vref vref vref vcm vcm ibias4 vdd vss  ddcc
+
+* Damping network on vcm. With the tone referenced to vcm, the filter
+* loads vcm with about -100 uS from 1.5 MHz to 40 MHz, and the follower's
+* inductive output resonated with it near 10 MHz. 1.5 kOhm in series with
+* 30 pF holds the vcm load conductance positive above 1 MHz.
+xrdamp          vcm       damp   vss  sky130_fd_pr__res_high_po w=2 l=8.0    $ 1.5 kOhm, near sqrt(L/C) of the follower
+xcdamp1         damp      vss         sky130_fd_pr__cap_mim_m3_1 w=61 l=61   $ 4 x 7.5 pF
+xcdamp2         damp      vss         sky130_fd_pr__cap_mim_m3_1 w=61 l=61
+xcdamp3         damp      vss         sky130_fd_pr__cap_mim_m3_1 w=61 l=61
+xcdamp4         damp      vss         sky130_fd_pr__cap_mim_m3_1 w=61 l=61
 xbias           ibias1 ibias2 ibias3 ibias4 ibias5 vref vdd vss  bias
+
+* --------------------------------------------------------------------------
+* Power-up hold
+* --------------------------------------------------------------------------
+* From a cold start the three filter DDCC+ see inputs below their range and
+* sink at X and Z, and the filter latched with band-pass at VDD and
+* low-pass at VSS. While hold is high their bias inputs are shorted, so
+* they draw nothing, and the integrating nodes are tied to vcm. On release
+* every input starts at vcm, inside its range.
+xhinvn          holdb     hold   vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ inverter for the PMOS gates
+xhinvp          holdb     hold   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhbias1         ibias1    hold   vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ takes the 5 uA bias current
+xhbias2         ibias2    hold   vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhbias3         ibias3    hold   vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhlpn           lowpass   hold   vcm  vss  sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ transmission gate, a few kOhm
+xhlpp           lowpass   holdb  vcm  vdd  sky130_fd_pr__pfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xhbpn           bandpass  hold   vcm  vss  sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhbpp           bandpass  holdb  vcm  vdd  sky130_fd_pr__pfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * --------------------------------------------------------------------------
 * Phase detector

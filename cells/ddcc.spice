@@ -7,7 +7,7 @@
 * ------------------------------------------------------------
 * ---- Bias ----
 * ------------------------------------------------------------
-* every tail and sink mirrors the 5 uA that enters ibias
+* every tail and sink mirrors the current that enters ibias
 xmb     ibias   ibias vss   vss     sky130_fd_pr__nfet_01v8 w=50   l=2   ad=14.5  as=14.5  pd=100.58 ps=100.58 $ 5 uA diode, W/L 25 keeps tails near weak inversion
 xmsb    pbias   ibias vss   vss     sky130_fd_pr__nfet_01v8 w=20   l=2   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ 2 uA into the PMOS bias diode
 xmspc   pcas    ibias vss   vss     sky130_fd_pr__nfet_01v8 w=20   l=2   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ 2 uA into the fold cascode bias
@@ -18,7 +18,7 @@ xppb    pbias   pbias pb_deg vdd    sky130_fd_pr__pfet_01v8 w=7.2  l=2   ad=2.08
 
 * fold cascode gate, one source drop below the fold nodes
 xrpcb   vdd     pc_deg  vss         sky130_fd_pr__res_high_po w=0.35 l=160                                     $ 160 k, 0.32 V stands in for load drop plus VSD
-xppcb   pcas    pcas  pc_deg vdd    sky130_fd_pr__pfet_01v8 w=20   l=0.5 ad=5.8   as=5.8   pd=40.58  ps=40.58  $ same density as the fold cascodes
+xppcb   pcas    pcas  pc_deg vdd    sky130_fd_pr__pfet_01v8 w=2.2  l=0.5 ad=0.638 as=0.638 pd=4.98   ps=4.98   $ same density as the fold cascodes
 
 * NMOS cascode gate, VGS above a resistor that copies the driver source
 xrpc    vdd     nc_deg  vss         sky130_fd_pr__res_high_po w=2 l=200
@@ -30,19 +30,24 @@ xrcb    nc_src  vss     vss         sky130_fd_pr__res_high_po w=0.35 l=215      
 * ---- Input pairs ----
 * ------------------------------------------------------------
 * Each device has its own 4 uA tail and its body on its source (isolated
-* p-well). Rs between the sources sets It*Rs = 0.6 V of linear range.
+* p-well). Rs between the sources sets It*Rs = 0.7 V of linear range at tt
+* and 0.57 V at the slow corner, where the tails fall to 2.7 uA. Rs is drawn
+* narrow because its plate capacitance bypasses it above 30 MHz, which
+* lifts the loop gain where the phase is already low.
 xmt1    pair_a1 ibias vss   vss     sky130_fd_pr__nfet_01v8 w=40   l=2   ad=11.6  as=11.6  pd=80.58  ps=80.58  $ 4 uA, saturated at 50 mV
 xmt2    pair_a2 ibias vss   vss     sky130_fd_pr__nfet_01v8 w=40   l=2   ad=11.6  as=11.6  pd=80.58  ps=80.58
 xmt3    pair_b1 ibias vss   vss     sky130_fd_pr__nfet_01v8 w=40   l=2   ad=11.6  as=11.6  pd=80.58  ps=80.58
 xmt4    pair_b2 ibias vss   vss     sky130_fd_pr__nfet_01v8 w=40   l=2   ad=11.6  as=11.6  pd=80.58  ps=80.58
 
-xm1     fold_out   y1 pair_a1 pair_a1 sky130_fd_pr__nfet_01v8 w=48 l=0.6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ W/L 80: VGS 0.6 V at ss, -40 C
-xm2     fold_diode y2 pair_a2 pair_a2 sky130_fd_pr__nfet_01v8 w=48 l=0.6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 29 um2: 0.9 mV pair sigma
-xm3     fold_out   y3 pair_b1 pair_b1 sky130_fd_pr__nfet_01v8 w=48 l=0.6 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xm4     fold_diode x  pair_b2 pair_b2 sky130_fd_pr__nfet_01v8 w=48 l=0.6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ larger gates add source-node lag
+* Small input devices keep capacitance off the fold nodes and the pair
+* sources, where it cost most of the phase margin.
+xm1     fold_out   y1 pair_a1 pair_a1 sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ W/L 48: VGS 0.6 V at ss, -40 C
+xm2     fold_diode y2 pair_a2 pair_a2 sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 12 um2: 1.4 mV pair sigma
+xm3     fold_out   y3 pair_b1 pair_b1 sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm4     fold_diode x  pair_b2 pair_b2 sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-xrsa    pair_a1 pair_a2 vss         sky130_fd_pr__res_high_po w=0.69 l=318                                     $ 150 k
-xrsb    pair_b1 pair_b2 vss         sky130_fd_pr__res_high_po w=0.69 l=318                                     $ 150 k
+xrsa    pair_a1 pair_a2 vss         sky130_fd_pr__res_high_po w=0.35 l=189                                     $ 175 k
+xrsb    pair_b1 pair_b2 vss         sky130_fd_pr__res_high_po w=0.35 l=189                                     $ 175 k
 
 * ------------------------------------------------------------
 * ---- Folded cascode and NMOS mirror ----
@@ -52,33 +57,27 @@ xrsb    pair_b1 pair_b2 vss         sky130_fd_pr__res_high_po w=0.69 l=318      
 * drive node rests where the driver needs it at every corner.
 xrfd    vdd     fd_deg  vss         sky130_fd_pr__res_high_po w=2 l=29.3                                       $ 4.9 k, 60 mV at 12 uA
 xrfo    vdd     fo_deg  vss         sky130_fd_pr__res_high_po w=2 l=29.3
-xpfd    fold_diode pbias fd_deg vdd sky130_fd_pr__pfet_01v8 w=49   l=2   ad=14.21 as=14.21 pd=98.58  ps=98.58  $ 12 uA: 8 uA of tails plus 4 uA fold
-xpfo    fold_out   pbias fo_deg vdd sky130_fd_pr__pfet_01v8 w=49   l=2   ad=14.21 as=14.21 pd=98.58  ps=98.58
-xpcd    mirror  pcas  fold_diode vdd sky130_fd_pr__pfet_01v8 w=20  l=0.5 ad=5.8   as=5.8   pd=40.58  ps=40.58  $ weak inversion, low VSG at ss
-xpco    drive   pcas  fold_out  vdd sky130_fd_pr__pfet_01v8 w=20   l=0.5 ad=5.8   as=5.8   pd=40.58  ps=40.58
+xpfd    fold_diode pbias fd_deg vdd sky130_fd_pr__pfet_01v8 w=20   l=1   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ 12 uA: 8 uA of tails plus 4 uA fold
+xpfo    fold_out   pbias fo_deg vdd sky130_fd_pr__pfet_01v8 w=20   l=1   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ L = 1 um: fold node capacitance
+xpcd    mirror  pcas  fold_diode vdd sky130_fd_pr__pfet_01v8 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58  ps=10.58  $ weak inversion, small drain on the mirror
+xpco    drive   pcas  fold_out  vdd sky130_fd_pr__pfet_01v8 w=5    l=0.5 ad=1.45  as=1.45  pd=10.58  ps=10.58  $ small drain on the drive node
 
 xnmd    mirror  mirror md_deg vss   sky130_fd_pr__nfet_01v8 w=1.28 l=1   ad=0.371 as=0.371 pd=3.14   ps=3.14   $ driver width / 6.25
 xnmo    drive   mirror mo_deg vss   sky130_fd_pr__nfet_01v8 w=1.28 l=1   ad=0.371 as=0.371 pd=3.14   ps=3.14
-xrmd    md_deg  vss     vss         sky130_fd_pr__res_high_po w=1 l=150                                        $ 49 k, driver degeneration x 6.25
-xrmo    mo_deg  vss     vss         sky130_fd_pr__res_high_po w=1 l=150
-
-* ------------------------------------------------------------
-* ---- Compensation ----
-* ------------------------------------------------------------
-* Dominant pole on the drive node with a series zero. The 40 kOhm load sets
-* the size because the X stage gain grows with the load resistance.
-xrz     drive   comp    vss         sky130_fd_pr__res_high_po w=0.69 l=40                                      $ 19 k
-xcc     comp    vss                 sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                       $ 242 fF
+xrmd    md_deg  vss     vss         sky130_fd_pr__res_high_po w=1 l=17                                         $ 5.8 k, driver degeneration x 5.8
+xrmo    mo_deg  vss     vss         sky130_fd_pr__res_high_po w=1 l=17
 
 * ------------------------------------------------------------
 * ---- X driver and Z copy ----
 * ------------------------------------------------------------
 * Z repeats the driver, its cascode and its load device for device, so
-* Iz follows the current that leaves x.
-xn8     x_cas   drive x_deg vss     sky130_fd_pr__nfet_01v8 w=8    l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 8 um2, degenerated to 0.6 % sigma
+* Iz follows the current that leaves x. The drive node carries no
+* compensation. Its dominant pole comes from the xn8 and xn9 gates, which
+* sets a loop crossover near 50 MHz with the 10 kOhm load.
+xn8     x_cas   drive x_deg vss     sky130_fd_pr__nfet_01v8 w=8    l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 8 um2 with 24 mV of degeneration
 xn9     z_cas   drive z_deg vss     sky130_fd_pr__nfet_01v8 w=8    l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58
-xrn8    x_deg   vss     vss         sky130_fd_pr__res_high_po w=1 l=24                                         $ 8.2 k, 0.19 V at 23 uA
-xrn9    z_deg   vss     vss         sky130_fd_pr__res_high_po w=1 l=24
+xrn8    x_deg   vss     vss         sky130_fd_pr__res_high_po w=1 l=2                                          $ 1 k, light so the X stage keeps its gain
+xrn9    z_deg   vss     vss         sky130_fd_pr__res_high_po w=1 l=2
 xnc8    x       ncas  x_cas vss     sky130_fd_pr__nfet_01v8 w=8    l=0.5 ad=2.32  as=2.32  pd=16.58  ps=16.58  $ matches the Z cascode drain voltage
 xnc9    z       ncas  z_cas vss     sky130_fd_pr__nfet_01v8 w=8    l=0.5 ad=2.32  as=2.32  pd=16.58  ps=16.58  $ Z output resistance
 

@@ -1,0 +1,96 @@
+* ==========================================================================
+* ddcc_highpass.spice  DDCC+ for the 40 kOhm high-pass load
+* ==========================================================================
+
+.subckt ddcc_highpass y1 y2 y3 x z ibias vdd vss
+
+* ------------------------------------------------------------
+* ---- Bias ----
+* ------------------------------------------------------------
+* every tail and sink mirrors the current that enters ibias
+xmb     ibias   ibias vss   vss     sky130_fd_pr__nfet_01v8 w=50   l=2   ad=14.5  as=14.5  pd=100.58 ps=100.58 $ 5 uA diode, W/L 25 keeps tails near weak inversion
+xmsb    pbias   ibias vss   vss     sky130_fd_pr__nfet_01v8 w=20   l=2   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ 2 uA into the PMOS bias diode
+xmspc   pcas    ibias vss   vss     sky130_fd_pr__nfet_01v8 w=20   l=2   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ 2 uA into the fold cascode bias
+
+* PMOS bias diode, a 1/12.5 replica of the X and Z loads
+xrpb    vdd     pb_deg  vss         sky130_fd_pr__res_high_po w=2 l=200                                        $ 33 k, 12.5 times the load degeneration
+xppb    pbias   pbias pb_deg vdd    sky130_fd_pr__pfet_01v8 w=7.2  l=2   ad=2.088 as=2.088 pd=14.98  ps=14.98  $ load width / 12.5
+
+* fold cascode gate, one source drop below the fold nodes
+xrpcb   vdd     pc_deg  vss         sky130_fd_pr__res_high_po w=0.35 l=160                                     $ 160 k, 0.32 V stands in for load drop plus VSD
+xppcb   pcas    pcas  pc_deg vdd    sky130_fd_pr__pfet_01v8 w=2.2  l=0.5 ad=0.638 as=0.638 pd=4.98   ps=4.98   $ same density as the fold cascodes
+
+* NMOS cascode gate, VGS above a resistor that copies the driver source
+xrpc    vdd     nc_deg  vss         sky130_fd_pr__res_high_po w=2 l=200
+xppc    ncas    pbias nc_deg vdd    sky130_fd_pr__pfet_01v8 w=7.2  l=2   ad=2.088 as=2.088 pd=14.98  ps=14.98  $ 2 uA
+xncb    ncas    ncas  nc_src vss    sky130_fd_pr__nfet_01v8 w=0.64 l=0.5 ad=0.186 as=0.186 pd=1.86   ps=1.86   $ cascode width / 12.5
+xrcb    nc_src  vss     vss         sky130_fd_pr__res_high_po w=0.35 l=215                                     $ 215 k, holds the driver drains near 0.45 V
+
+* ------------------------------------------------------------
+* ---- Input pairs ----
+* ------------------------------------------------------------
+* Each device has its own 4 uA tail and its body on its source (isolated
+* p-well). Rs between the sources sets It*Rs = 0.7 V of linear range at tt
+* and 0.57 V at the slow corner, where the tails fall to 2.7 uA. Rs is drawn
+* narrow because its plate capacitance bypasses it above 30 MHz, which
+* lifts the loop gain where the phase is already low.
+xmt1    pair_a1 ibias vss   vss     sky130_fd_pr__nfet_01v8 w=40   l=2   ad=11.6  as=11.6  pd=80.58  ps=80.58  $ 4 uA, saturated at 50 mV
+xmt2    pair_a2 ibias vss   vss     sky130_fd_pr__nfet_01v8 w=40   l=2   ad=11.6  as=11.6  pd=80.58  ps=80.58
+xmt3    pair_b1 ibias vss   vss     sky130_fd_pr__nfet_01v8 w=40   l=2   ad=11.6  as=11.6  pd=80.58  ps=80.58
+xmt4    pair_b2 ibias vss   vss     sky130_fd_pr__nfet_01v8 w=40   l=2   ad=11.6  as=11.6  pd=80.58  ps=80.58
+
+* Small input devices keep capacitance off the fold nodes and the pair
+* sources, where it cost most of the phase margin.
+xm1     fold_out   y1 pair_a1 pair_a1 sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ W/L 48: VGS 0.6 V at ss, -40 C
+xm2     fold_diode y2 pair_a2 pair_a2 sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 12 um2: 1.4 mV pair sigma
+xm3     fold_out   y3 pair_b1 pair_b1 sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm4     fold_diode x  pair_b2 pair_b2 sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+xrsa    pair_a1 pair_a2 vss         sky130_fd_pr__res_high_po w=0.35 l=189                                     $ 175 k
+xrsb    pair_b1 pair_b2 vss         sky130_fd_pr__res_high_po w=0.35 l=189                                     $ 175 k
+
+* ------------------------------------------------------------
+* ---- Folded cascode and NMOS mirror ----
+* ------------------------------------------------------------
+* The fold nodes sit one PMOS saturation drop below VDD, which keeps the
+* input drains high. The mirror is a 1/6.25 replica of the X driver, so the
+* drive node rests where the driver needs it at every corner.
+xrfd    vdd     fd_deg  vss         sky130_fd_pr__res_high_po w=2 l=29.3                                       $ 4.9 k, 60 mV at 12 uA
+xrfo    vdd     fo_deg  vss         sky130_fd_pr__res_high_po w=2 l=29.3
+xpfd    fold_diode pbias fd_deg vdd sky130_fd_pr__pfet_01v8 w=20   l=1   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ 12 uA: 8 uA of tails plus 4 uA fold
+xpfo    fold_out   pbias fo_deg vdd sky130_fd_pr__pfet_01v8 w=20   l=1   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ L = 1 um: fold node capacitance
+xpcd    mirror  pcas  fold_diode vdd sky130_fd_pr__pfet_01v8 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58  ps=10.58  $ weak inversion, small drain on the mirror
+xpco    drive   pcas  fold_out  vdd sky130_fd_pr__pfet_01v8 w=5    l=0.5 ad=1.45  as=1.45  pd=10.58  ps=10.58  $ small drain on the drive node
+
+xnmd    mirror  mirror md_deg vss   sky130_fd_pr__nfet_01v8 w=1.28 l=1   ad=0.371 as=0.371 pd=3.14   ps=3.14   $ driver width / 6.25
+xnmo    drive   mirror mo_deg vss   sky130_fd_pr__nfet_01v8 w=1.28 l=1   ad=0.371 as=0.371 pd=3.14   ps=3.14
+xrmd    md_deg  vss     vss         sky130_fd_pr__res_high_po w=1 l=17                                         $ 5.8 k, driver degeneration x 5.8
+xrmo    mo_deg  vss     vss         sky130_fd_pr__res_high_po w=1 l=17
+
+* ------------------------------------------------------------
+* ---- X driver and Z copy ----
+* ------------------------------------------------------------
+* Z repeats the driver, its cascode and its load device for device, so
+* Iz follows the current that leaves x.
+xn8     x_cas   drive x_deg vss     sky130_fd_pr__nfet_01v8 w=8    l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 8 um2 with 24 mV of degeneration
+xn9     z_cas   drive z_deg vss     sky130_fd_pr__nfet_01v8 w=8    l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58
+xrn8    x_deg   vss     vss         sky130_fd_pr__res_high_po w=1 l=2                                          $ 1 k, light so the X stage keeps its gain
+xrn9    z_deg   vss     vss         sky130_fd_pr__res_high_po w=1 l=2
+xnc8    x       ncas  x_cas vss     sky130_fd_pr__nfet_01v8 w=8    l=0.5 ad=2.32  as=2.32  pd=16.58  ps=16.58  $ matches the Z cascode drain voltage
+xnc9    z       ncas  z_cas vss     sky130_fd_pr__nfet_01v8 w=8    l=0.5 ad=2.32  as=2.32  pd=16.58  ps=16.58  $ Z output resistance
+
+xrpx    vdd     x_load  vss         sky130_fd_pr__res_high_po w=2 l=16                                         $ 2.8 k, 64 mV at 23 uA
+xrpz    vdd     z_load  vss         sky130_fd_pr__res_high_po w=2 l=16
+xppx    x       pbias x_load vdd    sky130_fd_pr__pfet_01v8 w=90   l=2   ad=26.1  as=26.1  pd=180.58 ps=180.58 $ 180 um2: 0.6 mV pair sigma, Vdsat 0.1 V
+xppz    z       pbias z_load vdd    sky130_fd_pr__pfet_01v8 w=90   l=2   ad=26.1  as=26.1  pd=180.58 ps=180.58
+
+* ------------------------------------------------------------
+* ---- Compensation ----
+* ------------------------------------------------------------
+* These two lines are the only difference from ddcc. The 40 kOhm load
+* raises the X stage gain four times and puts the x pole near 50 MHz, so
+* the drive node gets a capacitor, and the series zero sits near that pole.
+xrz     drive   comp    vss         sky130_fd_pr__res_high_po w=0.69 l=32                                      $ 15.6 k, zero near the x pole
+xcc     comp    vss                 sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                       $ 250 fF, crossover near 50 MHz
+
+.ends ddcc_highpass
