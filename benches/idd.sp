@@ -40,6 +40,14 @@ clowpass  lowpass   0  50f
 cband     bandpass  0  50f
 ccmp      cmp       0  10f
 
+* --------------------------------------------------------------------------
+* Operating point
+* --------------------------------------------------------------------------
+* The DC equations also hold clipped solutions, and at the slow corner
+* gmin stepping can land on one. The filter nodes are guided to vcm.
+.nodeset v(lowpass)={0.67*vdd} v(bandpass)={0.67*vdd} v(notch)={0.67*vdd}
++ v(allpass)={0.67*vdd} v(highpass)={0.67*vdd} v(vcm)={0.67*vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames

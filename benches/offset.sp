@@ -51,6 +51,14 @@ cplus       plus       0          8p
 cminus      minus      0          8p
 cdecision   decision   0          10f
 
+* --------------------------------------------------------------------------
+* Operating point
+* --------------------------------------------------------------------------
+* The DC equations also hold clipped solutions, and at the slow corner
+* gmin stepping can land on one. The filter nodes are guided to vcm.
+.nodeset v(lowpass)={0.67*vdd} v(bandpass)={0.67*vdd} v(notch)={0.67*vdd}
++ v(allpass)={0.67*vdd} v(highpass)={0.67*vdd} v(vcm)={0.67*vdd}
+
 .control
 op
 let bp_offset_mv = (v(bandpass) - v(vcm)) * 1e3

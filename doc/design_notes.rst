@@ -42,15 +42,47 @@ Each failure met during the design is kept here with its cause and its fix.
    8.4 in the filter. DDCC3 now has its own cell, ddcc_highpass, with the
    compensation of the 40 kOhm load, and ddcc is compensated for 10 kOhm.
 
+1.7 Removing the compensation alone
+   Taking the compensation off the drive node gave only 25 MHz of
+   crossover with 60 degrees of margin. The 20 um cascode drain on the
+   drive node and the large input devices were the cause. Smaller cascodes
+   (5/0.5) and input devices (24/0.5) gave 79 degrees at 27 MHz, and less
+   driver degeneration (1 kOhm) brought the crossover to 50 MHz.
+
+1.8 Larger tails
+   5 uA tails, tried for range at the slow corner, pushed the crossover to
+   78 MHz with 50 degrees at slow. The tail drains and the plate capacitance
+   of Rs bypass Rs above about 30 MHz, so the pair's transconductance rises
+   there. The tails stay at 4 uA, with Rs of 175 kOhm drawn narrow.
+
+1.9 Rejected changes
+   A shorter driver (L = 0.5) gave 100 MHz with 22 degrees of margin. A
+   longer mirror (L = 2) gave 4 dB more loop gain but 42 degrees. More PMOS
+   load degeneration shifted the replica current and cut the Z output
+   resistance to 1.21 MOhm.
+
 2. Filter
 ---------
 
-2.1 Latched operating point
-   The DC equations of the filter have a second solution with band-pass
-   near 0.3 V and low-pass near 1.5 V, where the X and Z outputs clip. A
-   plain operating point landed on it and every AC bench read a dead
-   filter. A transient from power-up settles to the proper state, so the
-   AC benches take their operating point from a transient (optran).
+2.1 vcm follower oscillated with the filter
+   With the tone referenced to vcm, the filter loads vcm with about
+   -100 uS from 1.5 MHz to 40 MHz (R1 sees the notch output move by twice
+   the vcm step). The follower's output is inductive above 1 MHz, and the
+   two oscillated near 10 MHz after any disturbance, which clipped every
+   output and left a plain operating point on a latched solution. A damping
+   network of 1.5 kOhm in series with 30 pF on vcm keeps the load
+   conductance positive above 1 MHz. The filter then settles, and a plain
+   operating point finds the proper state.
+
+2.2 Latch at power-up
+   From a cold supply ramp the three filter DDCC+ see inputs below their
+   common-mode range. With their input devices off, the whole fold current
+   flows into the mirror, the X and Z drivers sink about 80 uA, and the
+   filter latched with band-pass near VDD and low-pass near VSS. The
+   calibration then ended at code 63. The top now has a hold input, high
+   with reset, that shorts the bias inputs of the three filter DDCC+ and
+   ties low-pass and band-pass to vcm. On release every input starts at
+   vcm.
 
 3. Bias and comparator
 ----------------------
