@@ -38,16 +38,26 @@ xbias           ibias1 ibias2 ibias3 ibias4 ibias5 vref vdd vss  bias
 * sink at X and Z, and the filter latched with band-pass at VDD and
 * low-pass at VSS. While hold is high their bias inputs are shorted, so
 * they draw nothing, and the integrating nodes are tied to vcm. On release
-* every input starts at vcm, inside its range.
-xhinvn          holdb     hold   vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ inverter for the PMOS gates
+* the DDCC+ bias up first, and the integrating nodes follow about 2 us
+* later, so every input starts at vcm, inside its range. Releasing both at
+* once let the filter drift into the latch at the slow corner.
+xhinvn          holdb     hold   vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ inverter
 xhinvp          holdb     hold   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhbias1         ibias1    hold   vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ takes the 5 uA bias current
 xhbias2         ibias2    hold   vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhbias3         ibias3    hold   vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhlpn           lowpass   hold   vcm  vss  sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ transmission gate, a few kOhm
-xhlpp           lowpass   holdb  vcm  vdd  sky130_fd_pr__pfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xhbpn           bandpass  hold   vcm  vss  sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhbpp           bandpass  holdb  vcm  vdd  sky130_fd_pr__pfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+xhdelay         holdb     delay  vss  sky130_fd_pr__res_high_po w=0.35 l=320             $ 300 kOhm
+xhdelayc        delay     vss         sky130_fd_pr__cap_mim_m3_1 w=70 l=70              $ 10 pF, 3 us with 300 kOhm
+xhlaten         late      delay  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long devices limit crowbar current on the slow edge
+xhlatep         late      delay  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhlatebn        lateb     late   vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhlatebp        lateb     late   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xhlpn           lowpass   late   vcm  vss  sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ transmission gate, a few kOhm
+xhlpp           lowpass   lateb  vcm  vdd  sky130_fd_pr__pfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xhbpn           bandpass  late   vcm  vss  sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhbpp           bandpass  lateb  vcm  vdd  sky130_fd_pr__pfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * --------------------------------------------------------------------------
 * Phase detector

@@ -94,8 +94,8 @@ sign-off configuration.
 2. Second review of the plan
 ----------------------------
 
-A second reading of the plan found four more cases. Each held for the plan
-and is covered as the table below shows.
+A second reading of the plan found four more cases. Each held for the plan,
+and the table below gives its fix and the test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -109,9 +109,12 @@ and is covered as the table below shows.
      - The X and Z outputs source far less than they sink, so a power-up
        from discharged capacitors could leave band-pass at VDD and
        low-pass at VSS, a state that the tone does not release.
-     - The calibration bench starts from a supply ramp with every node at
-       0 V, and an overload bench shows recovery.
-     - ``cal`` (power-up from 0 V), row ``overload_recovery``.
+     - The case held in simulation. A hold input, high with reset, shorts
+       the bias inputs of the three filter DDCC+ and ties low-pass and
+       band-pass to vcm, so every input starts inside its range. The
+       calibration bench starts from a supply ramp with every node at 0 V.
+       Recovery from an input overload is not fixed yet.
+     - ``cal`` (power-up from 0 V), row ``overload_recovery`` (open).
    * - S2
      - Reset could be released before the bias settles, so the first SAR
        bits were decided on an unsettled filter.

@@ -77,13 +77,15 @@ The top cell `aldquad` has the ports in the table below.
 | strobe | input | comparator clock, rising at each rising zero crossing of the tone |
 | cmp | output | decision, 1 when band-pass is above vcm at the strobe |
 | code0 to code5 | input | trim code from sar_cal |
+| hold | input | high during reset: filter DDCC+ unbiased, low-pass and band-pass tied to vcm |
 | vdd, vss | supply | 1.62 V to 1.98 V |
 
 The logic `sar_cal` (rtl/sar_cal.sv) has the ports clk (the strobe), rst_n,
 cmp, code[5:0] and done. With rst_n low the code is 32. rst_n must stay low
 for at least 25 us after the supply passes 90 %, which covers bias settling
-(20 us at most) and the filter. After release each bit takes eight strobe
-periods, and done rises 49.5 us after release with the code frozen.
+(20 us at most) and the filter. The hold input of the top must be high
+while rst_n is low and fall with it. After release each bit takes eight
+strobe periods, and done rises 49.5 us after release with the code frozen.
 
 ## 5. Repository
 
