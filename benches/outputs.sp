@@ -50,7 +50,7 @@ ccmp      cmp       0  10f
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 100 20k 50meg
+ac dec 100 1k 50meg
 wrdata outputs.txt v(notch) v(allpass) v(lowpass) v(bandpass) v(highpass) v(vin) v(vcm)
 .endc
 .end
