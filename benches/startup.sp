@@ -27,13 +27,20 @@ xload3    ibias3  ibias3  0       0    sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 a
 xload4    ibias4  ibias4  0       0    sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload5    ibias5  ibias5  0       0    sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* ------------------------------------------------------------
+* Resistor unit of the reference string
+* ------------------------------------------------------------
+
+vunit     unit    0       1
+xunit     unit    0       0    sky130_fd_pr__res_high_po w=1 l=29.6
+
 * Gear integration, because trapezoidal ringing in the meter current
 * stays near 10 % long after the node voltages have settled.
 .option method=gear
 
 .control
 set num_threads=1
-save v(vdd) v(vref) i(vmeter) i(vsupply)
+save v(vdd) v(vref) i(vmeter) i(vsupply) i(vunit)
 
 * ------------------------------------------------------------
 * Fast then slow ramp
@@ -68,6 +75,15 @@ foreach tramp 1u 100u
   echo "vref_v = $&vreference"
   echo "idd_ua = $&idd"
 end
+
+* ------------------------------------------------------------
+* Current times unit resistance against tt
+* ------------------------------------------------------------
+
+* 50.5 mV is 5.05 uA times the 10.0 kOhm unit at tt.
+let runit = -1 / i(vunit)[last]
+let ratio = iref * 1u * runit / 50.5m
+echo "iref_r_ratio = $&ratio"
 .endc
 
 .end
