@@ -87,6 +87,20 @@ Each failure met during the design is kept here with its cause and its fix.
 3. Bias and comparator
 ----------------------
 
+3.0 Beta-multiplier current at the slow corner
+   The first bias core was a beta multiplier, whose current goes as
+   1/(mu·Cox·R^2). It gave 5.05 uA at tt but 3.51 uA at the slow corner, and
+   every DDCC+ current scales with it. The X stages then sourced only 15 uA,
+   the all-pass output clipped on the 400 mVpp calibration tone, and the
+   calibration at the slow corner ended 4 codes off with f0 at 1.069 MHz.
+   The reference is now threshold-referenced: an NMOS holds its own VGS
+   across a string of the filter's 10 kOhm res_high_po units, so the
+   current follows 1/R within -8 % to +6 % over the corners. A PMOS diode
+   above the string leaves no headroom at the slow corner, so a plain PMOS
+   senses the string current and an NMOS follower shifts its level onto the
+   PMOS gates. Calibration at the slow corner then ends 2 codes from the AC
+   answer with f0 at 0.985 MHz.
+
 3.1 Bias did not start at the slow corner
    The release device was as strong as the diode and held off the weak
    long-L pull-up. The release device was cut to 1/8 of the diode, and the
@@ -106,6 +120,15 @@ Each failure met during the design is kept here with its cause and its fix.
    The SR latch loaded the StrongARM decision nodes directly, and its state
    steered the next decision by more than 10 mV. Two inverters on each side
    now buffer the NAND latch.
+
+3.5a Threshold-referenced core, first tries
+   A resistor level shift with a sink gated from the reference node had a
+   false operating point at 150 uA (positive loop gain about 16). A follower
+   sink gated from the reference node relaxed with a 12 us period at the
+   slow corner. Start-up injection on the sense node locked the core off at
+   tt. A 1.8 pF compensation capacitor left the core ringing (about 35
+   degrees of margin at slow). The core now uses a plain res_high_po sink,
+   injects on the PMOS gate node and has 7.2 pF.
 
 3.5 Decisions flipped by simulator error
    At the default reltol, decisions flipped at up to 10 mV of input. The

@@ -133,3 +133,33 @@ and the table below gives its fix and the test that covers it.
        for the model.
      - Tests of the gain error with a negative error larger than the
        positive one, in both orders. The model comes later.
+
+3. Findings of the design work
+------------------------------
+
+The first cuts turned up two faults of the plan itself. They are given
+below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - The beta multiplier's current goes as 1/(mu·Cox·R^2) and falls
+       30 % at the slow corner. The X stages clip on the calibration tone,
+       and calibration ended 4 codes off with f0 at 1.069 MHz.
+     - A threshold-referenced (VGS/R) core whose current follows 1/R of the
+       filter's own resistor. This departs from the beta multiplier that
+       the specification names for the bias block.
+     - ``startup`` (``iref_r_ratio`` printed), ``cal`` at the slow corner.
+   * - D2
+     - With the tone referenced to vcm the filter loads vcm with about
+       -100 uS above f0, and the follower's inductive output oscillated
+       with it near 10 MHz.
+     - 1.5 kOhm in series with 30 pF on vcm.
+     - ``outputs``, ``cal`` and ``overload`` at every corner.
+
