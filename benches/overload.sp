@@ -8,11 +8,12 @@ overload  aldquad recovery from an input overload
 * --------------------------------------------------------------------------
 * Supply and tone
 * --------------------------------------------------------------------------
-* Ten cycles at 1.4 Vpp drive every DDCC+ into its current limits, then the
+* The filter starts from its power-up hold, released at 1 us. From 5 us ten
+* cycles at 1.4 Vpp drive every DDCC+ into its current limits, then the
 * 400 mVpp calibration tone follows. The second run keeps 400 mVpp throughout.
 .param burst=0.7
 vsupply   vdd      0      {vdd}
-btone     tone     vcm    v = (time < 10u ? burst : 0.2) * sin(2 * pi * 1e6 * time)
+btone     tone     vcm    v = (time > 5u && time < 15u ? burst : 0.2) * sin(2 * pi * 1e6 * time)
 rtone     tone     vin    1k
 vstrobe   strobes  0      0
 rstrobe   strobes  strobe 1k
@@ -30,7 +31,8 @@ rcode5    code5    0      1k
 
 xdut      vin notch allpass lowpass bandpass highpass vcm strobe cmp
 +         code0 code1 code2 code3 code4 code5 hold vdd 0  aldquad
-rhold     hold     0      1k
+vhold     holds    0      pwl(0 {vdd} 1u {vdd} 1.002u 0)
+rhold     holds    hold   1k
 
 * --------------------------------------------------------------------------
 * Next-stage gate loads

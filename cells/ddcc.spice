@@ -26,12 +26,17 @@ xppc    ncas    pbias nc_deg vdd    sky130_fd_pr__pfet_01v8 w=7.2  l=2   ad=2.08
 xncb    ncas    ncas  nc_src vss    sky130_fd_pr__nfet_01v8 w=0.64 l=0.5 ad=0.186 as=0.186 pd=1.86   ps=1.86   $ cascode width / 12.5
 xrcb    nc_src  vss     vss         sky130_fd_pr__res_high_po w=0.35 l=215                                     $ 215 k, holds the driver drains near 0.45 V
 
+* sink limit gate
+xrpl    vdd     pl_deg  vss         sky130_fd_pr__res_high_po w=2 l=200                                        $ 33 k, as the PMOS bias diode
+xppl    limit   pbias pl_deg vdd    sky130_fd_pr__pfet_01v8 w=7.2  l=2   ad=2.088 as=2.088 pd=14.98  ps=14.98  $ load width / 12.5, 2 uA
+xnlb    limit   limit vss   vss     sky130_fd_pr__nfet_01v8 w=3    l=1   ad=0.87  as=0.87  pd=6.58   ps=6.58   $ limiter width / 21.25, so the limit is 1.7 x 2 uA x 12.5
+
 * ------------------------------------------------------------
 * ---- Input pairs ----
 * ------------------------------------------------------------
 * Each device has its own 4 uA tail and its body on its source (isolated
-* p-well). Rs between the sources sets It*Rs = 0.7 V of linear range at tt
-* and 0.57 V at the slow corner, where the tails fall to 2.7 uA. Rs is drawn
+* p-well). Rs between the sources sets It*Rs = 0.7 V of linear range, which
+* holds over the corners because the bias current tracks 1/R. Rs is drawn
 * narrow because its plate capacitance bypasses it above 30 MHz, which
 * lifts the loop gain where the phase is already low.
 xmt1    pair_a1 ibias vss   vss     sky130_fd_pr__nfet_01v8 w=40   l=2   ad=11.6  as=11.6  pd=80.58  ps=80.58  $ 4 uA, saturated at 50 mV
@@ -74,10 +79,15 @@ xrmo    mo_deg  vss     vss         sky130_fd_pr__res_high_po w=1 l=17
 * Iz follows the current that leaves x. The drive node carries no
 * compensation. Its dominant pole comes from the xn8 and xn9 gates, which
 * sets a loop crossover near 50 MHz with the 10 kOhm load.
-xn8     x_cas   drive x_deg vss     sky130_fd_pr__nfet_01v8 w=8    l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 8 um2 with 24 mV of degeneration
-xn9     z_cas   drive z_deg vss     sky130_fd_pr__nfet_01v8 w=8    l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58
-xrn8    x_deg   vss     vss         sky130_fd_pr__res_high_po w=1 l=2                                          $ 1 k, light so the X stage keeps its gain
-xrn9    z_deg   vss     vss         sky130_fd_pr__res_high_po w=1 l=2
+*
+* The limiters under xn8 and xn9 saturate near twice the standing current,
+* so X and Z sink about what the loads can source. Without them a cell
+* whose inputs fell below range sank 3.5 times that, and the filter
+* latched after an input overload.
+xn8     x_cas   drive x_lim vss     sky130_fd_pr__nfet_01v8 w=8    l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 8 um2 with 33 mV across the limiter
+xn9     z_cas   drive z_lim vss     sky130_fd_pr__nfet_01v8 w=8    l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58
+xnl8    x_lim   limit vss   vss     sky130_fd_pr__nfet_01v8 w=64   l=1   ad=18.56 as=18.56 pd=128.58 ps=128.58 $ wide: 1.9 k in triode at rest, 0.4 mV sigma
+xnl9    z_lim   limit vss   vss     sky130_fd_pr__nfet_01v8 w=64   l=1   ad=18.56 as=18.56 pd=128.58 ps=128.58
 xnc8    x       ncas  x_cas vss     sky130_fd_pr__nfet_01v8 w=8    l=0.5 ad=2.32  as=2.32  pd=16.58  ps=16.58  $ matches the Z cascode drain voltage
 xnc9    z       ncas  z_cas vss     sky130_fd_pr__nfet_01v8 w=8    l=0.5 ad=2.32  as=2.32  pd=16.58  ps=16.58  $ Z output resistance
 
