@@ -61,6 +61,28 @@ Each failure met during the design is kept here with its cause and its fix.
    load degeneration shifted the replica current and cut the Z output
    resistance to 1.21 MOhm.
 
+1.10 Sink current without a limit
+   With its inputs below range a DDCC+ sank about 82 uA at X and Z while
+   sourcing 23 uA, and after a 1.4 Vpp input burst the filter stayed
+   latched (recovery 0.28). The 1 kOhm resistor under each X and Z driver
+   is now a wide NMOS limiter (64/1) whose gate comes from a 2 uA replica
+   fed from the load bias. At rest it sits in triode at about 1.9 kOhm and
+   does the resistor's job, and it caps the driver near 1.95 times the
+   standing current, so sink and source limits are about equal.
+
+1.11 Clamp on the drive node
+   A PMOS source-follower clamp on the drive node could not be built: the
+   drive node sits at 0.76 V and the pfet_01v8 threshold is about 1.1 V,
+   so its gate would have to be below VSS.
+
+1.12 Limiter sizing
+   A 32/2 limiter ran in moderate inversion and cut the loop crossover from
+   50 MHz to 44 MHz. A narrow replica set the limit at 2.9 times instead of
+   2 because its threshold and DIBL differ from the wide device. A limit of
+   2 times still latched, because DDCC1 and DDCC2 then clip at equal
+   currents and leave low-pass with no net drive. 64/1 with a 3 um
+   replica at L = 1 gives the final limit.
+
 2. Filter
 ---------
 
