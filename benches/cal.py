@@ -34,8 +34,8 @@ chighpass highpass  0  20f
 clowpass  lowpass   0  50f
 cband     bandpass  0  50f
 
-* The DC equations also hold clipped solutions, and at the slow corner
-* gmin stepping can land on one. The filter nodes are guided to vcm.
+* The DC equations also hold clipped solutions. The operating point starts
+* from these nodesets, and the control block checks it.
 .nodeset v(lowpass)={{0.67*vdd}} v(bandpass)={{0.67*vdd}} v(notch)={{0.67*vdd}}
 + v(allpass)={{0.67*vdd}} v(highpass)={{0.67*vdd}} v(vcm)={{0.67*vdd}}
 """
@@ -95,7 +95,9 @@ print code
 # AC search and AC at the calibrated code
 # --------------------------------------------------------------------------
 # The search tries each bit from the MSB and keeps it while the band-pass
-# phase at 1 MHz is positive, the sign chain that the SAR follows.
+# phase at 1 MHz is positive, the sign chain that the SAR follows. Gmin
+# stepping can land on a clipped solution with band-pass near a rail, so
+# each operating point is checked and, if clipped, found again without it.
 ACDECK = """cal_ac  aldquad code search by AC and AC at the calibrated code
 {circuit}
 .param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0
@@ -119,6 +121,10 @@ let bit = 5
 while bit >= 0
   alterparam bit$&bit = 1
   reset
+  op
+  if abs(v(bandpass) - v(vcm)) > 0.2
+    option gminsteps=0
+  end
   ac lin 1 1meg 1meg
   let response = (v(bandpass) - v(vcm)) / (v(vin) - v(vcm))
   if ph(response) > 0
@@ -131,6 +137,10 @@ end
 print const.ideal_code
 {final}
 reset
+op
+if abs(v(bandpass) - v(vcm)) > 0.2
+  option gminsteps=0
+end
 ac dec 200 100k 10meg
 wrdata cal_ac.txt v(bandpass) v(vin) v(vcm)
 .endc

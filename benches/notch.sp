@@ -42,15 +42,23 @@ ccmp      cmp       0  10f
 * --------------------------------------------------------------------------
 * Operating point
 * --------------------------------------------------------------------------
-* The DC equations also hold clipped solutions, and at the slow corner
-* gmin stepping can land on one. The filter nodes are guided to vcm.
+* The DC equations also hold clipped solutions. The operating point starts
+* from these nodesets, and the control block checks it.
 .nodeset v(lowpass)={0.67*vdd} v(bandpass)={0.67*vdd} v(notch)={0.67*vdd}
 + v(allpass)={0.67*vdd} v(highpass)={0.67*vdd} v(vcm)={0.67*vdd}
 
 .control
+* Gmin stepping can land on a clipped solution with band-pass near a rail,
+* which leaves a dead filter. Newton iteration from the nodesets without
+* it, with source stepping as its fallback, then reaches the state that a
+* power-up through the hold reaches.
 set wr_singlescale
 set wr_vecnames
 ac dec 3000 200k 5meg
+if vecmax(vm(bandpass)) < 0.3
+  option gminsteps=0
+  ac dec 3000 200k 5meg
+end
 wrdata notch.txt v(notch) v(vin) v(vcm)
 .endc
 .end

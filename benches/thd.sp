@@ -43,12 +43,20 @@ ccmp      cmp       0  10f
 * --------------------------------------------------------------------------
 * Operating point
 * --------------------------------------------------------------------------
-* The DC equations also hold clipped solutions, and at the slow corner
-* gmin stepping can land on one. The filter nodes are guided to vcm.
+* The DC equations also hold clipped solutions. The operating point starts
+* from these nodesets, and the control block checks it.
 .nodeset v(lowpass)={0.67*vdd} v(bandpass)={0.67*vdd} v(notch)={0.67*vdd}
 + v(allpass)={0.67*vdd} v(highpass)={0.67*vdd} v(vcm)={0.67*vdd}
 
 .control
+* Gmin stepping can land on a clipped solution with band-pass near a rail.
+* Newton iteration from the nodesets without it, with source stepping as
+* its fallback, then reaches the state that a power-up through the hold
+* reaches.
+op
+if abs(v(bandpass) - v(vcm)) > 0.2
+  option gminsteps=0
+end
 set wr_singlescale
 set wr_vecnames
 

@@ -106,6 +106,24 @@ Each failure met during the design is kept here with its cause and its fix.
    ties low-pass and band-pass to vcm. On release every input starts at
    vcm.
 
+2.3 Q and centre gain raised by the follower lag
+   With the sink limiter the 10 kOhm followers lag by 1.26 degrees at
+   1 MHz (1.46 at fast). The filter's Q rose to 2.20 at tt and 2.35 at
+   fast, the band-pass centre gain to 1.09 and 1.17, and the gain error
+   against the fitted biquad to 1.16 dB and 2.05 dB. Each trim bank now
+   sits behind 350 Ohm of res_high_po, whose zero gives each integrator
+   about 1 degree of lead at 1 MHz. In a run with the resistors added to
+   the bench copy, the gain error fell to 0.28 dB at tt, 0.73 dB at fast
+   and 0.62 dB at slow.
+
+2.4 Clipped operating points in mismatch samples
+   In two of 50 mismatch samples the operating point landed on a clipped
+   solution (band-pass near VDD), although a transient through the
+   power-up hold reached the proper state in the same sample. Gmin
+   stepping led there. The benches skip gmin stepping, and Newton
+   iteration from the nodesets, with source stepping as its fallback,
+   reaches the proper state.
+
 3. Bias and comparator
 ----------------------
 
