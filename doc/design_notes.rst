@@ -124,6 +124,24 @@ Each failure met during the design is kept here with its cause and its fix.
    iteration from the nodesets, with source stepping as its fallback,
    reaches the proper state.
 
+2.5 Band-pass offset (open)
+   Over 50 mismatch samples the band-pass output offset is 31 mV sigma
+   with a mean of 11 mV, against about 5 mV in the offset budget, so the
+   decision phase error reaches 0.54 rad at 3 sigma. The comparator adds
+   only 2.3 mV sigma. Each DDCC+ input offset is dominated by the mismatch
+   of its fold sources and split tails divided by the degenerated input
+   transconductance (1/175 kOhm): 1 % of the 12.7 uA fold current alone
+   is 22 mV. The budget counted only the input devices. Larger and more
+   strongly degenerated fold sources and tails are the next step, within
+   the fold headroom at the slow corner.
+
+2.6 Overload recovery at the fast corner (open)
+   With the sink limiter the filter recovers from a 1.4 Vpp burst at tt and
+   at the slow corner. At the fast corner the band-pass stays at 1.77
+   times its clean amplitude after the burst. The result changes with the
+   350 Ohm integrator resistors (an ideal 350 Ohm recovers), so the state
+   is marginal and needs a closer look.
+
 3. Bias and comparator
 ----------------------
 

@@ -75,8 +75,10 @@ sign-off configuration.
      - X and Z biased at 1.25 times peak current, degenerated PMOS sources,
        the kit's Avt in the budget, C2 three times larger.
      - ``offset`` (row ``phase_err`` over 50 samples, comparator and
-       band-pass parts printed apart). The kickback transient has not been
-       built yet.
+       band-pass parts printed apart). The row is not met yet: the
+       band-pass offset is 31 mV sigma, set by fold-source and tail
+       mismatch that the budget left out. The kickback transient has not
+       been built yet.
    * - R7
      - The SAR sampled cmp on the strobe edge that fires the comparator.
      - moderate
@@ -113,13 +115,16 @@ and the table below gives its fix and the test that covers it.
        the bias inputs of the three filter DDCC+ and ties low-pass and
        band-pass to vcm, so every input starts inside its range. The
        calibration bench starts from a supply ramp with every node at 0 V.
-       Recovery from an input overload is not fixed yet.
-     - ``cal`` (power-up from 0 V), row ``overload_recovery`` (open).
+       Each DDCC+ now limits its sink current to about the source current.
+     - ``cal`` (power-up from 0 V), row ``overload_recovery``. A
+       sink limiter in each DDCC+ makes the filter recover from a 1.4 Vpp
+       burst at tt and slow; the fast corner is still open.
    * - S2
      - Reset could be released before the bias settles, so the first SAR
        bits were decided on an unsettled filter.
      - rst_n must stay low for at least 25 us after the supply passes
        90 %, which covers the 20 us bias settling limit and the filter.
+       The hold input of the top falls with it.
      - ``cal`` releases reset at exactly that time after a supply ramp.
    * - S3
      - No row held the trim range or the 2.5 % step, so a dead bit passed.
