@@ -6,6 +6,9 @@ Design notes
 ============
 
 Each failure met during the design is kept here with its cause and its fix.
+The figures come from the block and sign-off runs of 2026-12-24 that showed
+each failure or checked its fix. Figures of the final circuit are those of
+run S5, given in the README.
 
 1. DDCC+
 --------
