@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from aldquad import measure
+from aldquad import measure, post
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -174,16 +174,14 @@ def main():
     final = "\n".join(f"alterparam bit{bit} = {code >> bit & 1}" for bit in range(6))
     log = simulate("cal_ac", ACDECK.format(circuit=CIRCUIT, vdd=VDD, final=final))
     ideal = int(figure(log, "const.ideal_code"))
-    freq, table = measure.read_table(FOLDER / "cal_ac.txt", ["v(bandpass)", "v(vin)", "v(vcm)"], complex_data=True)
-    response = (table["v(bandpass)"] - table["v(vcm)"]) / (table["v(vin)"] - table["v(vcm)"])
-    f0, q, _ = measure.fit_bandpass(freq, response)
+    fit = post.cal(FOLDER)
 
     print(f"done_us = {done_us:.4g}")
     print(f"code = {code}")
     print(f"ideal_code = {ideal}")
     print(f"code_error = {abs(code - ideal)}")
-    print(f"f0_mhz = {f0 / 1e6:.5g}")
-    print(f"q = {q:.4g}")
+    print(f"f0_mhz = {fit['f0_mhz']:.5g}")
+    print(f"q = {fit['q']:.4g}")
 
 
 if __name__ == "__main__":

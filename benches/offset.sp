@@ -55,8 +55,8 @@ cdecision   decision   0          10f
 * --------------------------------------------------------------------------
 * Operating point
 * --------------------------------------------------------------------------
-* The DC equations also hold clipped solutions. The operating point starts
-* from these nodesets, and the control block checks it.
+* The DC equations also hold clipped solutions. The operating point, taken
+* with the filter held, starts from these nodesets.
 .nodeset v(lowpass)={0.67*vdd} v(bandpass)={0.67*vdd} v(notch)={0.67*vdd}
 + v(allpass)={0.67*vdd} v(highpass)={0.67*vdd} v(vcm)={0.67*vdd}
 
