@@ -5,10 +5,25 @@
 BUILD   := build
 SAR     := rtl/sar_cal.sv rtl/sar_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON  ?= python3
+VENV    := $(BUILD)/venv
+
+# The benches' post scripts call python3, so the virtual environment goes
+# first on the path of every recipe.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all rtl sar-test sim test
 
 all: rtl
+
+# ------------------------------------------------------------
+# ---- Python environment ----
+# ------------------------------------------------------------
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------
 # ---- d_cosim library ----
@@ -39,9 +54,9 @@ sar-test: $(SAR) rtl/tb_sar_cal.sv
 # ---- Calibration and sign-off ----
 # ------------------------------------------------------------
 
-sim: rtl
+sim: rtl $(VENV)/ready
 	signoff sim signoff/aldquad.toml cal --corner tt
 
-test: rtl
+test: rtl $(VENV)/ready
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

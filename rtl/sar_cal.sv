@@ -14,6 +14,11 @@ module sar_cal (
 
   // Every flop works on the falling strobe edge, half a period after the
   // comparator fires, so cmp is sampled while the SR latch holds it.
+  //
+  // The code is 63 in reset, so every trim plate is switched to VSS while
+  // the filter is held. The search loads 32 on the edge that releases it,
+  // eight falling edges before the first decision. Turning bits off from
+  // 63 moves no charge, while a plate never switched floats up near vcm.
 
   logic [1:0] release_sync;
   logic       running;
@@ -30,11 +35,14 @@ module sar_cal (
   // search
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
-      code         <= 6'b100000;
+      code         <= 6'b111111;
       trial        <= 6'b100000;
       period_count <= 3'd0;
       done         <= 1'b0;
-    end else if (running && !done) begin
+    end else if (!running) begin
+      if (release_sync[0])
+        code <= 6'b100000;
+    end else if (!done) begin
       period_count <= period_count + 3'd1;
       if (period_count == 3'd7) begin
         code  <= (cmp ? code : code & ~trial) | (trial >> 1);

@@ -8,6 +8,7 @@ module tb_sar_cal;
 
   localparam real PERIOD      = 1000.0;  // 1 MHz strobe
   localparam int  SETTLE      = 8;       // rising edges before the filter has settled
+  localparam int  START_EDGE  = 2;       // falling edge that loads 32 after release
   localparam int  FIRST_EDGE  = 10;      // falling edge of the first decision after release
   localparam int  DONE_EDGE   = 50;      // falling edge of the sixth decision
   localparam int  FREEZE      = 20;      // periods checked after done
@@ -118,9 +119,9 @@ module tb_sar_cal;
     rst_n = 1'b0;
     #1;
     armed = 1'b1;
-    check(6'd32, 1'b0, "reset asserted");
+    check(6'd63, 1'b0, "reset asserted");
     #(hold_ns - 1.0);
-    check(6'd32, 1'b0, "reset held");
+    check(6'd63, 1'b0, "reset held");
     rst_n = 1'b1;
   endtask
 
@@ -136,7 +137,10 @@ module tb_sar_cal;
       decisions = (edge_count < FIRST_EDGE) ? 0 : (edge_count - FIRST_EDGE) / SETTLE + 1;
       if (decisions > 6)
         decisions = 6;
-      check(expected_code(goal, decisions), edge_count >= DONE_EDGE, "search");
+      if (edge_count < START_EDGE)
+        check(6'd63, 1'b0, "synchroniser");
+      else
+        check(expected_code(goal, decisions), edge_count >= DONE_EDGE, "search");
     end
   endtask
 

@@ -94,7 +94,9 @@ reasons in `signoff/pending`.
 `signoff` is a required tool: it is the project's sign-off, and only a
 verdict of SIGNOFF PASS is signed off. The other tools are ngspice 45 with
 its d_cosim and vlnggen, Verilator, Icarus Verilog, GNU make and Python 3
-with the packages in `requirements.txt`.
+with its venv module. Both make targets below first build a virtual
+environment in `build/venv` with the packages in `requirements.txt`, from the
+interpreter that `PYTHON` names (python3 by default).
 
 The typical-corner calibration builds the SAR library and prints f0, Q, the
 final code and the done time:
@@ -125,7 +127,8 @@ The top cell `aldquad` has the ports in the table below.
 | vdd, vss | supply | 1.62 V to 1.98 V |
 
 The logic `sar_cal` (rtl/sar_cal.sv) has the ports clk (the strobe), rst_n,
-cmp, code[5:0] and done. With rst_n low the code is 32. rst_n must stay low
+cmp, code[5:0] and done. With rst_n low the code is 63, so every trim plate
+is switched to VSS, and the search loads 32 when it starts. rst_n must stay low
 for at least 25 us after the supply passes 90 %, which covers bias settling
 (20 us at most) and the filter. The hold input of the top must be high
 while rst_n is low and fall with it. After release each bit takes eight
