@@ -12,7 +12,7 @@ VENV    := $(BUILD)/venv
 # first on the path of every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl sar-test sim test
+.PHONY: all rtl sar-test sim test crossings
 
 all: rtl
 
@@ -60,3 +60,25 @@ sim: rtl $(VENV)/ready
 test: rtl $(VENV)/ready
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# ------------------------------------------------------------
+# ---- Crossings (outside CI) ----
+# ------------------------------------------------------------
+
+# Each block's shortest bench, and the calibration for the code margin, at
+# the corners of benches/crossings.toml. A run that fails is recorded in its
+# file and the others go on. The summary is build/crossings/summary.txt.
+CROSSING_CORNERS := cold_low_rc hot_high_rc fast_high_rc slow_low_rc
+CROSSING_BENCHES := xloop ddcc_range ddcc_transfer startup trim comparator cal
+CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(bench).$(corner).txt))
+
+crossings: rtl $(VENV)/ready
+	rm -rf $(BUILD)/crossings
+	$(MAKE) -j4 $(CROSSING_RUNS)
+	cat $(CROSSING_RUNS) > $(BUILD)/crossings/summary.txt
+
+$(BUILD)/crossings/%.txt:
+	mkdir -p $(BUILD)/crossings
+	signoff sim benches/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
+	    --out $(BUILD)/crossings/$* > $@.log 2>&1 || echo "run failed, exit $$?" >> $@.log
+	grep -E "^[a-z_]+ [a-z_]+: |^row |run failed|rror" $@.log > $@ || echo "$* printed no figure" > $@
