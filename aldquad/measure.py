@@ -54,6 +54,44 @@ def read_table(path, columns, complex_data=False, min_rows=8):
 
 
 # --------------------------------------------------------------------------
+# Operating point listings written by ngspice print ... > file
+# --------------------------------------------------------------------------
+
+def read_levels(path, names):
+    """Return the named node voltages of a print listing, one 'v(node) = value' a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such listing")
+    levels = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            level = float(value)
+        except ValueError:
+            level = math.nan
+        if not equals or not math.isfinite(level):
+            raise MeasureError(f"{path}:{number}: not a 'v(node) = value' line")
+        levels[name.strip().lower()] = level
+    missing = [name for name in names if name.lower() not in levels]
+    if missing:
+        raise MeasureError(f"{path}: no level of {', '.join(missing)}")
+    return {name: levels[name.lower()] for name in names}
+
+
+def check_operating_point(levels, reference, limit=0.25):
+    """Raise unless every level lies within limit (V) of the reference level."""
+    base = levels[reference]
+    stray = {name: level - base for name, level in levels.items()
+             if name != reference and abs(level - base) > limit}
+    if stray:
+        worst = max(stray, key=lambda name: abs(stray[name]))
+        raise MeasureError(f"operating point not reached: {worst} lies {stray[worst]:+.3f} V from "
+                           f"{reference} (limit {limit} V), a clipped solution of the DC equations")
+
+
+# --------------------------------------------------------------------------
 # Band-pass fit: H(s) = K (w0/Q) s / (s^2 + (w0/Q) s + w0^2)
 # --------------------------------------------------------------------------
 

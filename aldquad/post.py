@@ -16,6 +16,12 @@ def relative(table, name):
     return (table[f"v({name})"] - table["v(vcm)"]) / (table["v(vin)"] - table["v(vcm)"])
 
 
+def operating_point(folder, listing="op.txt"):
+    """Stop unless the bench's operating point has every filter node near vcm."""
+    names = [f"v({name})" for name in OUTPUTS] + ["v(vcm)"]
+    measure.check_operating_point(measure.read_levels(folder / listing, names), "v(vcm)")
+
+
 def bandpass_fit(folder, file):
     names = ["v(bandpass)", "v(vin)", "v(vcm)"]
     freq, table = measure.read_table(folder / file, names, complex_data=True)
@@ -27,6 +33,7 @@ def bandpass_fit(folder, file):
 # --------------------------------------------------------------------------
 
 def outputs(folder):
+    operating_point(folder)
     names = [f"v({name})" for name in OUTPUTS] + ["v(vin)", "v(vcm)"]
     freq, table = measure.read_table(folder / "outputs.txt", names, complex_data=True)
     responses = {name: relative(table, name) for name in OUTPUTS}
@@ -40,11 +47,14 @@ def cal(folder):
 
 
 def notch(folder):
+    operating_point(folder)
     freq, table = measure.read_table(folder / "notch.txt", ["v(notch)", "v(vin)", "v(vcm)"], complex_data=True)
     return {"depth_db": measure.notch_depth_db(freq, relative(table, "notch"))}
 
 
 def thd(folder):
+    operating_point(folder)
+    operating_point(folder, "tran_op.txt")
     time, table = measure.read_table(folder / "thd.txt", ["v(bandpass)", "v(vin)", "v(vcm)"])
     tone = measure.tone_frequency(time, table["v(vin)"] - table["v(vcm)"])
     return {"tone_mhz": tone / 1e6,
@@ -52,6 +62,7 @@ def thd(folder):
 
 
 def idd(folder, window=(20e-6, 30e-6)):
+    operating_point(folder)
     time, table = measure.read_table(folder / "idd.txt", ["i(vsupply)"])
     current = -measure.average(time, table["i(vsupply)"], *window)
     if current <= 0:

@@ -44,23 +44,40 @@ ccmp      cmp       0  10f
 * Operating point
 * --------------------------------------------------------------------------
 * The DC equations also hold clipped solutions. The operating point starts
-* from these nodesets, and the control block checks it.
+* from these nodesets, and the post script fails unless every filter node
+* lies within 0.25 V of vcm.
 .nodeset v(lowpass)={0.67*vdd} v(bandpass)={0.67*vdd} v(notch)={0.67*vdd}
 + v(allpass)={0.67*vdd} v(highpass)={0.67*vdd} v(vcm)={0.67*vdd}
 
 .control
-* Gmin stepping can land on a clipped solution with band-pass near a rail.
-* Newton iteration from the nodesets without it, with source stepping as
-* its fallback, then reaches the state that a power-up through the hold
-* reaches.
-op
-if abs(v(bandpass) - v(vcm)) > 0.2
-  option gminsteps=0
-end
+* Gmin stepping can land on a clipped solution with a filter node near a
+* rail. The first point of the transient is its operating point. When a
+* filter node lies more than 0.25 V from vcm there, the run is repeated
+* with Newton iteration from the nodesets and no gmin stepping. The
+* operating point of the last run goes to op.txt for the post script.
 set wr_singlescale
 set wr_vecnames
-save i(vsupply)
+save i(vsupply) v(lowpass) v(bandpass) v(notch) v(allpass) v(highpass) v(vcm)
 tran 2n 30u
+let clipped = (abs(v(lowpass)[0] - v(vcm)[0]) gt 0.25) or (abs(v(bandpass)[0] - v(vcm)[0]) gt 0.25)
++ or (abs(v(notch)[0] - v(vcm)[0]) gt 0.25) or (abs(v(allpass)[0] - v(vcm)[0]) gt 0.25)
++ or (abs(v(highpass)[0] - v(vcm)[0]) gt 0.25)
+if clipped
+  option gminsteps=0
+  tran 2n 30u
+end
 wrdata idd.txt i(vsupply)
+let level = v(lowpass)[0]
+echo "v(lowpass) = $&level" > op.txt
+let level = v(bandpass)[0]
+echo "v(bandpass) = $&level" >> op.txt
+let level = v(notch)[0]
+echo "v(notch) = $&level" >> op.txt
+let level = v(allpass)[0]
+echo "v(allpass) = $&level" >> op.txt
+let level = v(highpass)[0]
+echo "v(highpass) = $&level" >> op.txt
+let level = v(vcm)[0]
+echo "v(vcm) = $&level" >> op.txt
 .endc
 .end

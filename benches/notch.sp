@@ -43,22 +43,34 @@ ccmp      cmp       0  10f
 * Operating point
 * --------------------------------------------------------------------------
 * The DC equations also hold clipped solutions. The operating point starts
-* from these nodesets, and the control block checks it.
+* from these nodesets, and the post script fails unless every filter node
+* lies within 0.25 V of vcm.
 .nodeset v(lowpass)={0.67*vdd} v(bandpass)={0.67*vdd} v(notch)={0.67*vdd}
 + v(allpass)={0.67*vdd} v(highpass)={0.67*vdd} v(vcm)={0.67*vdd}
 
 .control
-* Gmin stepping can land on a clipped solution with band-pass near a rail,
-* which leaves a dead filter. Newton iteration from the nodesets without
-* it, with source stepping as its fallback, then reaches the state that a
-* power-up through the hold reaches.
+* Gmin stepping can land on a clipped solution with a filter node near a
+* rail. The AC run keeps its own operating point (keepopinfo). When a
+* filter node lies more than 0.25 V from vcm there, the run is repeated
+* with Newton iteration from the nodesets and no gmin stepping, which with
+* source stepping as its fallback reaches the state that a power-up
+* through the hold reaches. The operating point of the last run goes to
+* op.txt for the post script.
 set wr_singlescale
 set wr_vecnames
+option keepopinfo
 ac dec 3000 200k 5meg
-if vecmax(vm(bandpass)) < 0.3
+wrdata notch.txt v(notch) v(vin) v(vcm)
+setplot previous
+let clipped = (abs(v(lowpass) - v(vcm)) gt 0.25) or (abs(v(bandpass) - v(vcm)) gt 0.25)
++ or (abs(v(notch) - v(vcm)) gt 0.25) or (abs(v(allpass) - v(vcm)) gt 0.25)
++ or (abs(v(highpass) - v(vcm)) gt 0.25)
+if clipped
   option gminsteps=0
   ac dec 3000 200k 5meg
+  wrdata notch.txt v(notch) v(vin) v(vcm)
+  setplot previous
 end
-wrdata notch.txt v(notch) v(vin) v(vcm)
+print v(lowpass) v(bandpass) v(notch) v(allpass) v(highpass) v(vcm) > op.txt
 .endc
 .end

@@ -44,31 +44,60 @@ ccmp      cmp       0  10f
 * Operating point
 * --------------------------------------------------------------------------
 * The DC equations also hold clipped solutions. The operating point starts
-* from these nodesets, and the control block checks it.
+* from these nodesets, and the post script fails unless every filter node
+* lies within 0.25 V of vcm.
 .nodeset v(lowpass)={0.67*vdd} v(bandpass)={0.67*vdd} v(notch)={0.67*vdd}
 + v(allpass)={0.67*vdd} v(highpass)={0.67*vdd} v(vcm)={0.67*vdd}
 
 .control
-* Gmin stepping can land on a clipped solution with band-pass near a rail.
-* Newton iteration from the nodesets without it, with source stepping as
-* its fallback, then reaches the state that a power-up through the hold
-* reaches.
-op
-if abs(v(bandpass) - v(vcm)) > 0.2
-  option gminsteps=0
-end
+* Gmin stepping can land on a clipped solution with a filter node near a
+* rail. The AC run keeps its own operating point (keepopinfo). When a
+* filter node lies more than 0.25 V from vcm there, the run is repeated
+* with Newton iteration from the nodesets and no gmin stepping, which with
+* source stepping as its fallback reaches the state that a power-up
+* through the hold reaches. The operating point of the last run goes to
+* op.txt, and that of the transient to tran_op.txt, for the post script.
 set wr_singlescale
 set wr_vecnames
-
-* band-pass phase zero
+option keepopinfo
 ac dec 400 300k 3meg
 let response = (v(bandpass) - v(vcm)) / (v(vin) - v(vcm))
 meas ac phase_zero_hz when vp(response)=0
-alter @vtone[sin] = [ 0 0.1 $&phase_zero_hz ]
+set tone_hz = "$&phase_zero_hz"
+setplot previous
+let clipped = (abs(v(lowpass) - v(vcm)) gt 0.25) or (abs(v(bandpass) - v(vcm)) gt 0.25)
++ or (abs(v(notch) - v(vcm)) gt 0.25) or (abs(v(allpass) - v(vcm)) gt 0.25)
++ or (abs(v(highpass) - v(vcm)) gt 0.25)
+if clipped
+  option gminsteps=0
+  ac dec 400 300k 3meg
+  let response = (v(bandpass) - v(vcm)) / (v(vin) - v(vcm))
+  meas ac phase_zero_hz when vp(response)=0
+  set tone_hz = "$&phase_zero_hz"
+  setplot previous
+end
+print v(lowpass) v(bandpass) v(notch) v(allpass) v(highpass) v(vcm) > op.txt
+
+* tone at the band-pass phase zero
+alter @vtone[sin] = [ 0 0.1 $tone_hz ]
 
 * 20 us to settle, then 10 cycles for the FFT
-save v(bandpass) v(vin) v(vcm)
+save v(bandpass) v(vin) v(vcm) v(lowpass) v(notch) v(allpass) v(highpass)
 tran 2n 30u 0 2n
 wrdata thd.txt v(bandpass) v(vin) v(vcm)
+
+* operating point of the transient
+let level = v(lowpass)[0]
+echo "v(lowpass) = $&level" > tran_op.txt
+let level = v(bandpass)[0]
+echo "v(bandpass) = $&level" >> tran_op.txt
+let level = v(notch)[0]
+echo "v(notch) = $&level" >> tran_op.txt
+let level = v(allpass)[0]
+echo "v(allpass) = $&level" >> tran_op.txt
+let level = v(highpass)[0]
+echo "v(highpass) = $&level" >> tran_op.txt
+let level = v(vcm)[0]
+echo "v(vcm) = $&level" >> tran_op.txt
 .endc
 .end

@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -182,6 +183,13 @@ def write_ac(path, freq, columns):
     path.write_text(f" frequency {names}\n" + "\n".join(rows) + "\n")
 
 
+def write_levels(folder, **moved):
+    """An operating point listing with every filter node at vcm, except the nodes moved (V)."""
+    vcm = 1.206
+    lines = [f"v({name}) = {vcm + moved.get(name, 0.0):.6e}" for name in post.OUTPUTS] + [f"v(vcm) = {vcm:.6e}"]
+    (folder / "op.txt").write_text("\n".join(lines) + "\n")
+
+
 def outputs_table(path, f0=1e6, q=2.0):
     responses = measure.ideal_outputs(FREQ, f0, q)
     vcm = np.full(FREQ.size, 0.01 + 0j)
@@ -192,6 +200,7 @@ def outputs_table(path, f0=1e6, q=2.0):
 
 
 def test_outputs_bench_known(tmp_path):
+    write_levels(tmp_path, lowpass=0.2, bandpass=-0.2)
     outputs_table(tmp_path / "outputs.txt", 1.03e6, 1.9)
     figures = post.outputs(tmp_path)
     assert figures["f0_mhz"] == pytest.approx(1.03, rel=1e-4)
@@ -200,6 +209,7 @@ def test_outputs_bench_known(tmp_path):
 
 
 def test_truncated_table_fails(tmp_path):
+    write_levels(tmp_path)
     outputs_table(tmp_path / "outputs.txt")
     text = (tmp_path / "outputs.txt").read_text()
     (tmp_path / "outputs.txt").write_text(text[: len(text) // 2])
@@ -208,6 +218,7 @@ def test_truncated_table_fails(tmp_path):
 
 
 def test_garbled_table_fails(tmp_path):
+    write_levels(tmp_path)
     outputs_table(tmp_path / "outputs.txt")
     lines = (tmp_path / "outputs.txt").read_text().splitlines()
     lines[40] = lines[40].replace("e", "x", 3)
@@ -217,6 +228,7 @@ def test_garbled_table_fails(tmp_path):
 
 
 def test_header_only_table_fails(tmp_path):
+    write_levels(tmp_path)
     (tmp_path / "notch.txt").write_text(" frequency v(notch) v(notch)\n")
     with pytest.raises(measure.MeasureError, match="rows"):
         post.notch(tmp_path)
@@ -235,6 +247,7 @@ def test_missing_vector_fails(tmp_path):
 
 
 def test_idd_sign_swapped_fails(tmp_path):
+    write_levels(tmp_path)
     time = np.linspace(0, 40e-6, 401)
     rows = "\n".join(f"{t:.8e} {1e-4:.8e}" for t in time)
     (tmp_path / "idd.txt").write_text(" time i(vsupply)\n" + rows + "\n")
@@ -242,3 +255,47 @@ def test_idd_sign_swapped_fails(tmp_path):
         post.idd(tmp_path)
     (tmp_path / "idd.txt").write_text(" time i(vsupply)\n" + rows.replace(" 1.0", " -1.0") + "\n")
     assert post.idd(tmp_path)["iavg_ua"] == pytest.approx(100)
+
+
+# --------------------------------------------------------------------------
+# Operating point: clipped, missing and garbled listings
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("node, offset", [("bandpass", 0.55), ("lowpass", -0.9), ("highpass", 0.26), ("notch", -0.26)])
+def test_clipped_operating_point_fails(tmp_path, node, offset):
+    write_levels(tmp_path, **{node: offset})
+    outputs_table(tmp_path / "outputs.txt")
+    with pytest.raises(measure.MeasureError, match=re.escape(f"v({node}) lies {offset:+.3f} V")):
+        post.outputs(tmp_path)
+    assert post.main(["outputs", str(tmp_path)]) == 1
+
+
+def test_operating_point_names_the_worst_node_both_orders(tmp_path):
+    for first, second in (("allpass", "notch"), ("notch", "allpass")):
+        write_levels(tmp_path, **{first: 0.3, second: -0.7})
+        with pytest.raises(measure.MeasureError, match=f"v\\({second}\\)"):
+            post.operating_point(tmp_path)
+
+
+def test_operating_point_missing_node_fails(tmp_path):
+    write_levels(tmp_path)
+    lines = (tmp_path / "op.txt").read_text().splitlines()
+    (tmp_path / "op.txt").write_text("\n".join(line for line in lines if "allpass" not in line))
+    with pytest.raises(measure.MeasureError, match="no level of v\\(allpass\\)"):
+        post.operating_point(tmp_path)
+
+
+def test_operating_point_garbled_fails(tmp_path):
+    write_levels(tmp_path)
+    text = (tmp_path / "op.txt").read_text()
+    (tmp_path / "op.txt").write_text(text.replace("v(lowpass) = 1.", "v(lowpass) = x."))
+    with pytest.raises(measure.MeasureError, match="op.txt:3: not a"):
+        post.operating_point(tmp_path)
+
+
+def test_operating_point_missing_listing_fails(tmp_path):
+    outputs_table(tmp_path / "outputs.txt")
+    with pytest.raises(measure.MeasureError, match="no such listing"):
+        post.outputs(tmp_path)
+    with pytest.raises(measure.MeasureError, match="no such listing"):
+        post.notch(tmp_path)
