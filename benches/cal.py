@@ -72,11 +72,13 @@ rcode5    codes5   code5  1k
 ccmp      cmp      0      10f
 
 .control
-save done code0 code1 code2 code3 code4 code5 bandpass vcm
+save done code0 code1 code2 code3 code4 code5 bandpass vcm allpass notch
 tran 5n {RELEASE_US + WINDOW_US}u 0 20n uic
 meas tran done_at when v(done)={VDD / 2} rise=1
 let done_us = done_at * 1e6 - {RELEASE_US}
 print done_us
+meas tran allpass_min min v(allpass) from={RELEASE_US}u to={RELEASE_US + WINDOW_US - 0.5}u
+meas tran notch_min min v(notch) from={RELEASE_US}u to={RELEASE_US + WINDOW_US - 0.5}u
 let code = 0
 let bit = 0
 while bit < 6
@@ -170,6 +172,7 @@ def figure(log, name):
 def main():
     log = simulate("cal_tran", TRANSIENT)
     done_us, code = figure(log, "done_us"), int(figure(log, "code"))
+    allpass_min, notch_min = figure(log, "allpass_min"), figure(log, "notch_min")
 
     final = "\n".join(f"alterparam bit{bit} = {code >> bit & 1}" for bit in range(6))
     log = simulate("cal_ac", ACDECK.format(circuit=CIRCUIT, vdd=VDD, final=final))
@@ -180,6 +183,8 @@ def main():
     print(f"code = {code}")
     print(f"ideal_code = {ideal}")
     print(f"code_error = {abs(code - ideal)}")
+    print(f"allpass_min_v = {allpass_min:.4g}")
+    print(f"notch_min_v = {notch_min:.4g}")
     print(f"f0_mhz = {fit['f0_mhz']:.5g}")
     print(f"q = {fit['q']:.4g}")
 
