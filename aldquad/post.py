@@ -42,6 +42,7 @@ def outputs(folder):
 
 
 def cal(folder):
+    operating_point(folder)
     f0, q, _ = bandpass_fit(folder, "cal_ac.txt")
     return {"f0_mhz": f0 / 1e6, "q": q}
 

@@ -35,7 +35,7 @@ clowpass  lowpass   0  50f
 cband     bandpass  0  50f
 
 * The DC equations also hold clipped solutions. The operating point starts
-* from these nodesets, and the control block checks it.
+* from these nodesets, and the AC control block checks it.
 .nodeset v(lowpass)={{0.67*vdd}} v(bandpass)={{0.67*vdd}} v(notch)={{0.67*vdd}}
 + v(allpass)={{0.67*vdd}} v(highpass)={{0.67*vdd}} v(vcm)={{0.67*vdd}}
 """
@@ -98,8 +98,13 @@ print code
 # --------------------------------------------------------------------------
 # The search tries each bit from the MSB and keeps it while the band-pass
 # phase at 1 MHz is positive, the sign chain that the SAR follows. Gmin
-# stepping can land on a clipped solution with band-pass near a rail, so
-# each operating point is checked and, if clipped, found again without it.
+# stepping can land on a clipped solution with a filter node near a rail.
+# Every AC run keeps its own operating point (keepopinfo), which is checked
+# on the five filter nodes and, if clipped, found again without gmin
+# stepping. A search step still clipped then is counted, and the operating
+# point of the final AC run goes to op.txt for the post script.
+CLIPPED = " or ".join(f"(abs(v({node}) - v(vcm)) gt 0.25)" for node in post.OUTPUTS)
+
 ACDECK = """cal_ac  aldquad code search by AC and AC at the calibrated code
 {circuit}
 .param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0
@@ -115,21 +120,34 @@ vcode3    code3    0      {{bit3 * vdd}}
 vcode4    code4    0      {{bit4 * vdd}}
 vcode5    code5    0      {{bit5 * vdd}}
 
+* A netlist option, because reset clears those set in the control block.
+.option keepopinfo
+
 .control
 set wr_singlescale
 set wr_vecnames
 let ideal_code = 0
+let clipped_steps = 0
+let phase = 0
 let bit = 5
 while bit >= 0
   alterparam bit$&bit = 1
   reset
-  op
-  if abs(v(bandpass) - v(vcm)) > 0.2
-    option gminsteps=0
-  end
   ac lin 1 1meg 1meg
-  let response = (v(bandpass) - v(vcm)) / (v(vin) - v(vcm))
-  if ph(response) > 0
+  let const.phase = ph((v(bandpass) - v(vcm)) / (v(vin) - v(vcm)))
+  setplot previous
+  let clipped = {clipped}
+  if clipped
+    option gminsteps=0
+    ac lin 1 1meg 1meg
+    let const.phase = ph((v(bandpass) - v(vcm)) / (v(vin) - v(vcm)))
+    setplot previous
+    let clipped = {clipped}
+    if clipped
+      let const.clipped_steps = const.clipped_steps + 1
+    end
+  end
+  if const.phase > 0
     let const.ideal_code = const.ideal_code + 2 ^ bit
   else
     alterparam bit$&bit = 0
@@ -137,14 +155,20 @@ while bit >= 0
   let const.bit = const.bit - 1
 end
 print const.ideal_code
+print const.clipped_steps
 {final}
 reset
-op
-if abs(v(bandpass) - v(vcm)) > 0.2
-  option gminsteps=0
-end
 ac dec 200 100k 10meg
 wrdata cal_ac.txt v(bandpass) v(vin) v(vcm)
+setplot previous
+let clipped = {clipped}
+if clipped
+  option gminsteps=0
+  ac dec 200 100k 10meg
+  wrdata cal_ac.txt v(bandpass) v(vin) v(vcm)
+  setplot previous
+end
+print v(lowpass) v(bandpass) v(notch) v(allpass) v(highpass) v(vcm) > op.txt
 .endc
 .end
 """
@@ -175,8 +199,11 @@ def main():
     allpass_min, notch_min = figure(log, "allpass_min"), figure(log, "notch_min")
 
     final = "\n".join(f"alterparam bit{bit} = {code >> bit & 1}" for bit in range(6))
-    log = simulate("cal_ac", ACDECK.format(circuit=CIRCUIT, vdd=VDD, final=final))
+    log = simulate("cal_ac", ACDECK.format(circuit=CIRCUIT, vdd=VDD, final=final, clipped=CLIPPED))
     ideal = int(figure(log, "const.ideal_code"))
+    clipped_steps = int(figure(log, "const.clipped_steps"))
+    if clipped_steps:
+        raise measure.MeasureError(f"{clipped_steps} steps of the AC code search stayed on a clipped operating point")
     fit = post.cal(FOLDER)
 
     print(f"done_us = {done_us:.4g}")

@@ -235,12 +235,14 @@ def test_header_only_table_fails(tmp_path):
 
 
 def test_missing_table_fails(tmp_path):
+    write_levels(tmp_path)
     with pytest.raises(measure.MeasureError, match="no such table"):
         post.cal(tmp_path)
     assert post.main(["cal", str(tmp_path)]) == 1
 
 
 def test_missing_vector_fails(tmp_path):
+    write_levels(tmp_path)
     write_ac(tmp_path / "cal_ac.txt", FREQ, {"v(bandpass)": bandpass(1e6, 2, FREQ), "v(vin)": np.ones(FREQ.size, complex)})
     with pytest.raises(measure.MeasureError, match="v\\(vcm\\)"):
         post.cal(tmp_path)
@@ -299,3 +301,5 @@ def test_operating_point_missing_listing_fails(tmp_path):
         post.outputs(tmp_path)
     with pytest.raises(measure.MeasureError, match="no such listing"):
         post.notch(tmp_path)
+    with pytest.raises(measure.MeasureError, match="no such listing"):
+        post.cal(tmp_path)
