@@ -12,9 +12,9 @@ VENV    := $(BUILD)/venv
 # first on the path of every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl sar-test sim test crossings
+.PHONY: all rtl layout sar-test sim test crossings
 
-all: rtl
+all: rtl layout
 
 # ------------------------------------------------------------
 # ---- Python environment ----
@@ -42,6 +42,22 @@ $(BUILD)/sar_cosim.so: $(SAR)
 	test -f $@
 
 # ------------------------------------------------------------
+# ---- Core layout ----
+# ------------------------------------------------------------
+
+# The layout script needs the klayout module, which the interpreter of the
+# PDK tools has (PYTHON_EXE), not the virtual environment.
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+layout: $(BUILD)/gds/core.gds
+
+$(BUILD)/gds/core.gds: layout/core.py layout/devices.tcl
+	$(LAYOUT_PYTHON) layout/core.py
+
+doc/core_layout.png: $(BUILD)/gds/core.gds layout/snapshot.py
+	klayout -zz -r layout/snapshot.py
+
+# ------------------------------------------------------------
 # ---- Logic bench ----
 # ------------------------------------------------------------
 
@@ -57,7 +73,7 @@ sar-test: $(SAR) rtl/tb_sar_cal.sv
 sim: rtl $(VENV)/ready
 	signoff sim signoff/aldquad.toml cal --corner tt
 
-test: rtl $(VENV)/ready
+test: rtl layout $(VENV)/ready
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

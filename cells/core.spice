@@ -16,15 +16,22 @@ xddcc3          notch  lp    vcm   highpass  bp   ibias3  vdd vss  ddcc_highpass
 * --------------------------------------------------------------------------
 * Resistors to signal ground
 * --------------------------------------------------------------------------
-* One unit is w = 1 um, l = 29.6 um, 10.0 kOhm at tt with its two heads.
-* R3 is four units in series, so the 4:1 ratio holds through the head
-* resistance and the corners.
-xr1             notch     vcm   vss  sky130_fd_pr__res_high_po w=1 l=29.6
-xr2             allpass   vcm   vss  sky130_fd_pr__res_high_po w=1 l=29.6
-xr3a            highpass  r3ab  vss  sky130_fd_pr__res_high_po w=1 l=29.6
-xr3b            r3ab      r3bc  vss  sky130_fd_pr__res_high_po w=1 l=29.6
-xr3c            r3bc      r3cd  vss  sky130_fd_pr__res_high_po w=1 l=29.6
-xr3d            r3cd      vcm   vss  sky130_fd_pr__res_high_po w=1 l=29.6
+* Every resistor is built of one unit, 5.0 kOhm at tt with its two heads
+* (w = 1.41 um, l = 20.5 um). R1 and R2 take two units in series each, so
+* that they can sit in one ABBA row, and R3 takes eight, so the 4:1 ratio
+* holds through the heads and the corners.
+xr1a            notch     r1        vss  sky130_fd_pr__res_high_po_1p41 l=20.5
+xr1b            r1        vcm       vss  sky130_fd_pr__res_high_po_1p41 l=20.5
+xr2a            allpass   r2        vss  sky130_fd_pr__res_high_po_1p41 l=20.5
+xr2b            r2        vcm       vss  sky130_fd_pr__res_high_po_1p41 l=20.5
+xr3a            highpass  r3a       vss  sky130_fd_pr__res_high_po_1p41 l=20.5
+xr3b            r3a       r3b       vss  sky130_fd_pr__res_high_po_1p41 l=20.5
+xr3c            r3b       r3c       vss  sky130_fd_pr__res_high_po_1p41 l=20.5
+xr3d            r3c       r3d       vss  sky130_fd_pr__res_high_po_1p41 l=20.5
+xr3e            r3d       r3e       vss  sky130_fd_pr__res_high_po_1p41 l=20.5
+xr3f            r3e       r3f       vss  sky130_fd_pr__res_high_po_1p41 l=20.5
+xr3g            r3f       r3g       vss  sky130_fd_pr__res_high_po_1p41 l=20.5
+xr3h            r3g       vcm       vss  sky130_fd_pr__res_high_po_1p41 l=20.5
 
 * --------------------------------------------------------------------------
 * Estimated wire loads

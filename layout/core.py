@@ -1,0 +1,834 @@
+# ==========================================================================
+# core.py  layout of the biquad core
+# ==========================================================================
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "gds"
+DEVICES = OUT / "devices"
+
+# --------------------------------------------------------------------------
+# Device sizes
+# --------------------------------------------------------------------------
+# MOSFETs: generator, total width, length, units, fingers a unit. Devices of
+# one interdigitated group must have the same finger width.
+DDCC_MOSFETS = {
+    "xmb":    ("nfet_01v8",  50,    2,    5, 2),
+    "xmsb":   ("nfet_01v8",  20,    2,    2, 2),
+    "xmspc":  ("nfet_01v8",  20,    2,    2, 2),
+    "xmt1":   ("nfet_01v8",  40,    2,    4, 2),
+    "xmt2":   ("nfet_01v8",  40,    2,    4, 2),
+    "xmt3":   ("nfet_01v8",  40,    2,    4, 2),
+    "xmt4":   ("nfet_01v8",  40,    2,    4, 2),
+    "xm1":    ("nfet_01v8",  24,    0.5,  2, 2),
+    "xm2":    ("nfet_01v8",  24,    0.5,  2, 2),
+    "xm3":    ("nfet_01v8",  24,    0.5,  2, 2),
+    "xm4":    ("nfet_01v8",  24,    0.5,  2, 2),
+    "xnmd":   ("nfet_01v8",  1.28,  1,    2, 1),
+    "xnmo":   ("nfet_01v8",  1.28,  1,    2, 1),
+    "xn8":    ("nfet_01v8",  8,     1,    2, 1),
+    "xn9":    ("nfet_01v8",  8,     1,    2, 1),
+    "xnl8":   ("nfet_01v8",  64,    1,    4, 2),
+    "xnl9":   ("nfet_01v8",  64,    1,    4, 2),
+    "xnc8":   ("nfet_01v8",  8,     0.5,  2, 1),
+    "xnc9":   ("nfet_01v8",  8,     0.5,  2, 1),
+    "xnlb":   ("nfet_01v8",  3,     1,    1, 1),
+    "xncb":   ("nfet_01v8",  0.64,  0.5,  1, 1),
+    "xppx":   ("pfet_01v8",  90,    2,    2, 4),
+    "xppz":   ("pfet_01v8",  90,    2,    2, 4),
+    "xppb":   ("pfet_01v8",  7.2,   2,    1, 2),
+    "xppc":   ("pfet_01v8",  7.2,   2,    1, 2),
+    "xppl":   ("pfet_01v8",  7.2,   2,    1, 2),
+    "xpfd":   ("pfet_01v8",  20,    1,    2, 2),
+    "xpfo":   ("pfet_01v8",  20,    1,    2, 2),
+    "xpcd":   ("pfet_01v8",  5,     0.5,  2, 1),
+    "xpco":   ("pfet_01v8",  5,     0.5,  2, 1),
+    "xppcb":  ("pfet_01v8",  2.2,   0.5,  1, 1),
+}
+
+# res_high_po: kit width, body length of one strip, strips in series
+DDCC_RESISTORS = {
+    "xrsa":   ("0p35",  189,      1),
+    "xrsb":   ("0p35",  189,      1),
+    "xrpx":   ("1p41",  10.94,    1),
+    "xrpz":   ("1p41",  10.94,    1),
+    "xrfd":   ("1p41",  20.315,   1),
+    "xrfo":   ("1p41",  20.315,   1),
+    "xrmd":   ("1p41",  24.42,    1),
+    "xrmo":   ("1p41",  24.42,    1),
+    "xrpb":   ("1p41",  140.635,  1),
+    "xrpc":   ("1p41",  140.635,  1),
+    "xrpl":   ("1p41",  140.635,  1),
+    "xrpcb":  ("0p35",  160,      1),
+    "xrcb":   ("0p35",  215,      1),
+    "xrz":    ("0p69",  32,       1),
+}
+
+# cap_mim_m3_1: width and length
+DDCC_CAPACITORS = {
+    "xcc":    (11, 11),
+}
+
+# R1 and R2 in A B B A order, R3 beside them, all of one 5 kOhm strip
+CORE_RESISTORS = {
+    "xr1":    ("1p41",  20.5,     2),
+    "xr2":    ("1p41",  20.5,     2),
+    "xr3":    ("1p41",  20.5,     8),
+}
+
+# --------------------------------------------------------------------------
+# Nets of the DDCC+ devices (drain gate source body, or the two ends)
+# --------------------------------------------------------------------------
+DDCC_NETS = {
+    "xmb":    ("ibias", "ibias", "vss", "vss"),
+    "xmsb":   ("pbias", "ibias", "vss", "vss"),
+    "xmspc":  ("pcas", "ibias", "vss", "vss"),
+    "xmt1":   ("pair_a1", "ibias", "vss", "vss"),
+    "xmt2":   ("pair_a2", "ibias", "vss", "vss"),
+    "xmt3":   ("pair_b1", "ibias", "vss", "vss"),
+    "xmt4":   ("pair_b2", "ibias", "vss", "vss"),
+    "xm1":    ("fold_out", "y1", "pair_a1", "pair_a1"),
+    "xm2":    ("fold_diode", "y2", "pair_a2", "pair_a2"),
+    "xm3":    ("fold_out", "y3", "pair_b1", "pair_b1"),
+    "xm4":    ("fold_diode", "x", "pair_b2", "pair_b2"),
+    "xnmd":   ("mirror", "mirror", "md_deg", "vss"),
+    "xnmo":   ("drive", "mirror", "mo_deg", "vss"),
+    "xn8":    ("x_cas", "drive", "x_lim", "vss"),
+    "xn9":    ("z_cas", "drive", "z_lim", "vss"),
+    "xnl8":   ("x_lim", "limit", "vss", "vss"),
+    "xnl9":   ("z_lim", "limit", "vss", "vss"),
+    "xnc8":   ("x", "ncas", "x_cas", "vss"),
+    "xnc9":   ("z", "ncas", "z_cas", "vss"),
+    "xnlb":   ("limit", "limit", "vss", "vss"),
+    "xncb":   ("ncas", "ncas", "nc_src", "vss"),
+    "xppx":   ("x", "pbias", "x_load", "vdd"),
+    "xppz":   ("z", "pbias", "z_load", "vdd"),
+    "xppb":   ("pbias", "pbias", "pb_deg", "vdd"),
+    "xppc":   ("ncas", "pbias", "nc_deg", "vdd"),
+    "xppl":   ("limit", "pbias", "pl_deg", "vdd"),
+    "xpfd":   ("fold_diode", "pbias", "fd_deg", "vdd"),
+    "xpfo":   ("fold_out", "pbias", "fo_deg", "vdd"),
+    "xpcd":   ("mirror", "pcas", "fold_diode", "vdd"),
+    "xpco":   ("drive", "pcas", "fold_out", "vdd"),
+    "xppcb":  ("pcas", "pcas", "pc_deg", "vdd"),
+    "xrsa":   ("pair_a1", "pair_a2"),
+    "xrsb":   ("pair_b1", "pair_b2"),
+    "xrpx":   ("vdd", "x_load"),
+    "xrpz":   ("vdd", "z_load"),
+    "xrfd":   ("vdd", "fd_deg"),
+    "xrfo":   ("vdd", "fo_deg"),
+    "xrmd":   ("md_deg", "vss"),
+    "xrmo":   ("mo_deg", "vss"),
+    "xrpb":   ("vdd", "pb_deg"),
+    "xrpc":   ("vdd", "nc_deg"),
+    "xrpl":   ("vdd", "pl_deg"),
+    "xrpcb":  ("vdd", "pc_deg"),
+    "xrcb":   ("nc_src", "vss"),
+    "xrz":    ("drive", "comp"),
+    "xcc":    ("comp", "vss"),
+}
+
+DDCC_PORTS = ["y1", "y2", "y3", "x", "z", "ibias", "vdd", "vss"]
+
+CORE_NETS = {
+    "xr1":    ("notch", "vcm"),
+    "xr2":    ("allpass", "vcm"),
+    "xr3":    ("highpass", "vcm"),
+}
+RESISTOR_PORTS = ["notch", "allpass", "highpass", "vcm", "vss"]
+
+# Core instances: DDCC+ ports in the order above
+CORE_DDCC = [
+    ("xddcc1", "ddcc",          ["vin", "bp", "vcm", "notch", "lp", "ibias1", "vdd", "vss"]),
+    ("xddcc2", "ddcc",          ["bp", "vin", "bp", "allpass", "lp", "ibias2", "vdd", "vss"]),
+    ("xddcc3", "ddcc_highpass", ["notch", "lp", "vcm", "highpass", "bp", "ibias3", "vdd", "vss"]),
+]
+# Lower tier left to right, each with its spine towards the resistor row,
+# then the upper tier, flipped so its ports face down onto the core tracks
+# with DDCC2's spine over the resistor row.
+CORE_FLOORPLAN = [("xddcc1", "lower"), ("xres", "lower"), ("xddcc3", "lower mirrored"), ("xddcc2", "upper")]
+CORE_PORTS = ["highpass", "notch", "allpass", "vin", "vcm", "lp", "bp", "ibias1", "ibias2", "ibias3", "vdd", "vss"]
+
+# Trunk order at a block's spine, from the rows outwards. Nets not listed follow.
+SPINE_ORDER = ["x", "z", "drive", "fold_out", "fold_diode", "pair_a1", "pair_a2", "pair_b1", "pair_b2",
+               "y1", "y2", "y3", "mirror", "x_cas", "z_cas", "x_lim", "z_lim", "comp", "x_load", "z_load",
+               "notch", "allpass", "highpass", "vcm"]
+
+# --------------------------------------------------------------------------
+# Layers
+# --------------------------------------------------------------------------
+DNWELL = (64, 18)
+NWELL  = (64, 20)
+TAP    = (65, 44)
+NSDM   = (93, 44)
+LICON  = (66, 44)
+LI     = (67, 20)
+MCON   = (67, 44)
+MET1   = (68, 20)
+VIA1   = (68, 44)
+MET2   = (69, 20)
+VIA2   = (69, 44)
+MET3   = (70, 20)
+VIA3   = (70, 44)
+MET4   = (71, 20)
+LABEL  = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+# --------------------------------------------------------------------------
+# Wiring rules, in nm
+# --------------------------------------------------------------------------
+STUB         = 230      # met1, as the generators' strips
+PAD1         = 320      # met1 and met2 around a via1
+PAD2         = 370      # met2 around a via2
+PAD3         = 400      # met3 around a via2
+PAD3_STACK   = 500      # met3 between a via2 and a via3, for its area
+PAD4         = 400      # met4 around a via3
+TRACK        = 320      # met2
+TRACK_PITCH  = 700
+TRUNK        = 400      # met3
+TRUNK_PITCH  = 2000
+CHANNEL_GAP  = 800      # ring edge to the first track
+CELL_GAP     = 1800     # between rings not shared, keeps n-wells 1.27 um apart
+ROW_GAP      = 1500
+WELL_MARGIN  = 2500     # ring edge to the outside of the n-well ring
+DNW_GAP      = 6600     # deep n-well spacing is 6.3 um
+WELL_GAP     = 500      # guard ring to n-well
+WELL_STRIP   = 1430     # n-well between two p-wells, as wide as the ring
+BLOCK_GAP    = 5000
+CORE_TRACK_PITCH = 2000
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def box(cell, spec, x1, y1, x2, y2):
+    layout = cell.layout()
+    cell.shapes(layout.layer(*spec)).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def centred(cell, spec, x, y, width, height=None):
+    height = width if height is None else height
+    box(cell, spec, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+
+
+def via1(cell, x, y):
+    centred(cell, MET1, x, y, PAD1)
+    centred(cell, VIA1, x, y, 150)
+    centred(cell, MET2, x, y, PAD1)
+
+
+def via2(cell, x, y):
+    centred(cell, MET2, x, y, PAD2)
+    centred(cell, VIA2, x, y, 200)
+    centred(cell, MET3, x, y, PAD3)
+
+
+def via3(cell, x, y):
+    centred(cell, MET3, x, y, PAD3_STACK)
+    centred(cell, VIA3, x, y, 200)
+    centred(cell, MET4, x, y, PAD4)
+
+
+def label(cell, spec, x, y, text):
+    layout = cell.layout()
+    cell.shapes(layout.layer(*LABEL[spec])).insert(db.Text(text, db.Trans(x, y)))
+
+
+# --------------------------------------------------------------------------
+# Generated devices
+# --------------------------------------------------------------------------
+def generate(requests):
+    """Draw every requested device with Magic and read them into one layout."""
+    DEVICES.mkdir(parents=True, exist_ok=True)
+    for old in DEVICES.glob("*.gds"):
+        old.unlink()
+    lines = [f"{name} {generator} {params}" for name, (generator, params) in sorted(requests.items())]
+    (DEVICES / "devices.txt").write_text("\n".join(lines) + "\n")
+    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile),
+               str(ROOT / "layout" / "devices.tcl"), str(DEVICES)]
+    with open(DEVICES / "magic.log", "w") as log:
+        subprocess.run(command, cwd=DEVICES, stdout=log, stderr=subprocess.STDOUT, check=True)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for name in requests:
+        path = DEVICES / f"{name}.gds"
+        if not path.exists():
+            sys.exit(f"Magic did not write {path}, see {DEVICES / 'magic.log'}")
+        layout.read(str(path))
+    return layout
+
+
+def shapes_of(cell, spec):
+    index = cell.layout().find_layer(*spec)
+    if index is None:
+        return []
+    return [shape.bbox() for shape in cell.shapes(index).each()]
+
+
+class Device:
+    """Terminals of one generated cell, read from its own shapes."""
+
+    def __init__(self, layout, name):
+        self.cell = layout.cell(name)
+        taps = shapes_of(self.cell, TAP)
+        if not taps:
+            # a MIM: top plate and the bottom plate's contact strip, both met4
+            plates = sorted(shapes_of(self.cell, MET4), key=lambda shape: shape.left)
+            self.ring, self.ring_width = self.cell.bbox(), 0
+            self.top_plate, self.bottom_plate = plates
+            return
+        self.ring = db.Box()
+        for tap in taps:
+            self.ring += tap
+        self.ring_width = min(min(tap.width(), tap.height()) for tap in taps)
+        metal = shapes_of(self.cell, MET1)
+        inside = [shape for shape in metal
+                  if shape.left > self.ring.left + self.ring_width and shape.right < self.ring.right - self.ring_width]
+        self.left_side = min((shape for shape in metal if shape not in inside), key=lambda shape: shape.left)
+        tall = max(shape.height() for shape in inside)
+        self.strips = sorted((shape for shape in inside if shape.height() == tall and shape.width() < shape.height()),
+                             key=lambda shape: shape.left)
+        self.gates = sorted((shape for shape in inside if shape not in self.strips), key=lambda shape: shape.left)
+        self.top_pads = [pad for pad in self.strips if pad.center().y > 0]
+        self.bottom_pads = [pad for pad in self.strips if pad.center().y < 0]
+
+
+# --------------------------------------------------------------------------
+# Cells of a row
+# --------------------------------------------------------------------------
+class Cell:
+    """One generated device and the net on each of its terminals.
+
+    A MOSFET lists its strips from left to right and the gate of each finger,
+    a resistor array the top and bottom net of each strip, a MIM its plates.
+    """
+
+    def __init__(self, name, generator, params, bulk, strips=(), gates=(), tops=(), bottoms=(),
+                 isolated=False, plates=None):
+        self.name = name
+        self.generator = generator
+        self.params = params
+        self.bulk = bulk
+        self.strips = list(strips)
+        self.gates = list(gates)
+        self.tops = list(tops)
+        self.bottoms = list(bottoms)
+        self.isolated = isolated
+        self.plates = plates
+
+
+def mos(generator, width, length, strips, gates, bulk, isolated=False):
+    fingers = len(gates)
+    if len(strips) != fingers + 1:
+        raise ValueError(f"{fingers} fingers need {fingers + 1} strips")
+    name = f"{generator[:4]}_w{width:g}_l{length:g}_nf{fingers}".replace(".", "p")
+    params = f"w {width:g} l {length:g} nf {fingers} botc 0 viagl 100 viagr 100"
+    return Cell(name, generator, params, bulk, strips=strips, gates=gates, isolated=isolated)
+
+
+class Circuit:
+    """Sizes and nets of one DDCC+, and the cells that draw its groups."""
+
+    def __init__(self, mosfets, resistors, capacitors, nets):
+        self.mosfets = mosfets
+        self.resistors = resistors
+        self.capacitors = capacitors
+        self.nets = nets
+
+    def finger(self, device):
+        generator, width, length, units, fingers = self.mosfets[device]
+        return generator, round(width / (units * fingers), 4), length
+
+    def common_finger(self, devices):
+        sizes = {self.finger(device) for device in devices}
+        if len(sizes) != 1:
+            raise ValueError(f"{', '.join(devices)} differ in finger size: {sizes}")
+        return sizes.pop()
+
+    def units(self, device):
+        return self.mosfets[device][3]
+
+    def abba(self, first, second):
+        """Units of two matched devices in A B B A order, A B for one unit each."""
+        units = self.units(first)
+        if self.units(second) != units:
+            raise ValueError(f"{first} and {second} differ in units")
+        return [first, second] * (units % 2) + [first, second, second, first] * (units // 2)
+
+    def check_units(self, order):
+        for device in set(order):
+            if order.count(device) != self.units(device):
+                raise ValueError(f"{device} has {self.units(device)} units, the order places {order.count(device)}")
+
+    def dummy(self, devices, bulk):
+        generator, width, length = self.common_finger(devices)
+        return mos(generator, width, length, [bulk, bulk], [bulk], bulk)
+
+    def interdigitated(self, order, bulk):
+        """One diffusion of two-finger units around shared source strips, a dummy unit at each end."""
+        devices = sorted(set(order))
+        generator, width, length = self.common_finger(devices)
+        sources = {self.nets[device][2] for device in devices}
+        if len(sources) != 1 or any(self.mosfets[device][4] != 2 for device in devices):
+            raise ValueError(f"{', '.join(devices)} need one source and two fingers a unit")
+        source = sources.pop()
+        strips = [source, bulk, source]
+        gates = [bulk, bulk]
+        for device in order:
+            drain, gate, _, _ = self.nets[device]
+            strips += [drain, source]
+            gates += [gate, gate]
+        strips += [bulk, source]
+        gates += [bulk, bulk]
+        return [mos(generator, width, length, strips, gates, bulk)]
+
+    def separate(self, order, bulk):
+        """A cell a unit with its source on the outer strips, a dummy finger at each end."""
+        self.check_units(order)
+        cells = [self.dummy(order, bulk)]
+        for device in order:
+            generator, width, length = self.finger(device)
+            drain, gate, source, _ = self.nets[device]
+            fingers = self.mosfets[device][4]
+            strips = [source if k % 2 == 0 else drain for k in range(fingers + 1)]
+            cells.append(mos(generator, width, length, strips, [gate] * fingers, bulk))
+        return cells + [self.dummy(order, bulk)]
+
+    def single(self, device):
+        generator, width, length = self.finger(device)
+        drain, gate, source, body = self.nets[device]
+        fingers = self.mosfets[device][4]
+        strips = [source if k % 2 == 0 else drain for k in range(fingers + 1)]
+        return mos(generator, width, length, strips, [gate] * fingers, body)
+
+    def isolated(self, device):
+        """A unit in its own p-well, which is the source, between two dummy fingers."""
+        generator, width, length = self.finger(device)
+        drain, gate, source, body = self.nets[device]
+        fingers = self.mosfets[device][4]
+        strips = [source] + [source if k % 2 == 0 else drain for k in range(fingers + 1)] + [source]
+        gates = [source] + [gate] * fingers + [source]
+        return mos(generator, width, length, strips, gates, body, isolated=True)
+
+    def resistor_group(self, order, dummies=True):
+        """Strips side by side in one guard ring, a shorted dummy at each end.
+
+        A resistor of several strips in series is a meander of neighbours.
+        Two of them split the first around the second (A B B A), and an even
+        count brings both ends of each to the top.
+        """
+        sizes = {self.resistors[device] for device in order}
+        if len(sizes) != 1:
+            raise ValueError(f"{', '.join(order)} differ in size")
+        kind, length, count = sizes.pop()
+        chains = {}
+        for device in order:
+            nodes = [self.nets[device][0]] + [f"{device}_{k}" for k in range(1, count)] + [self.nets[device][1]]
+            chains[device] = [(nodes[k], nodes[k + 1]) if k % 2 == 0 else (nodes[k + 1], nodes[k])
+                              for k in range(count)]
+        if len(order) == 2 and count % 2 == 0:
+            first, second = chains[order[0]], chains[order[1]]
+            ends = first[:count // 2] + second + first[count // 2:]
+        else:
+            ends = [end for device in order for end in chains[device]]
+        return [resistor_array((kind, length), ends, dummies)]
+
+    def capacitor(self, device):
+        width, length = self.capacitors[device]
+        name = f"mim_w{width:g}_l{length:g}".replace(".", "p")
+        return Cell(name, "cap_mim_m3_1", f"w {width:g} l {length:g}", None, plates=self.nets[device])
+
+
+def resistor_array(size, ends, dummies=True):
+    kind, length = size
+    tops = [top for top, _ in ends]
+    bottoms = [bottom for _, bottom in ends]
+    if dummies:
+        tops = ["vss"] + tops + ["vss"]
+        bottoms = ["vss"] + bottoms + ["vss"]
+    name = f"res{kind}_l{length:g}_nx{len(tops)}".replace(".", "p")
+    params = f"l {length:g} nx {len(tops)} viagl 100 viagr 100"
+    return Cell(name, f"res_high_po_{kind}", params, "vss", tops=tops, bottoms=bottoms)
+
+
+def centroid(counts):
+    """A palindromic order of units, so every device has its centroid in the middle."""
+    left = []
+    halves = {name: count // 2 for name, count in counts.items()}
+    while any(halves.values()):
+        for name in counts:
+            if halves[name]:
+                left.append(name)
+                halves[name] -= 1
+    middle = [name for name, count in counts.items() if count % 2]
+    return left + middle + left[::-1]
+
+
+# --------------------------------------------------------------------------
+# Rows of one DDCC+
+# --------------------------------------------------------------------------
+def ddcc_rows(circuit, highpass=False):
+    """Rows bottom up, each a list of (cells, rings shared) groups.
+
+    Rows that share a net sit next to each other where they can: the long
+    resistors under the tails, pair A over the tails, the drive node's rows
+    together, and pair B under the X and Z rows. That keeps the X node short
+    at the cost of longer pair and fold wires.
+    """
+    c = circuit
+    long_resistors = [
+        (c.resistor_group(["xrsa", "xrsb"]), False),
+        (c.resistor_group(["xrcb"], dummies=False), False),
+        (c.resistor_group(["xrpb", "xrpc", "xrpl"]), False),
+        (c.resistor_group(["xrpcb"], dummies=False), False),
+    ]
+
+    # The four split tails are halved between two rows, every half a
+    # palindrome, so each tail has its centroid in the middle of the pair.
+    # The bias mirrors take the odd units: xmb has three in the lower row.
+    tails = ["xmt1", "xmt2", "xmt3", "xmt4"]
+    lower = {device: c.units(device) // 2 for device in tails}
+    lower["xmb"] = c.units("xmb") - c.units("xmb") // 2
+    upper = {device: c.units(device) - lower[device] for device in tails}
+    upper.update({"xmb": c.units("xmb") // 2, "xmsb": c.units("xmsb"), "xmspc": c.units("xmspc")})
+
+    drivers = [(c.separate(c.abba("xn8", "xn9"), "vss"), True)]
+    if highpass:
+        drivers += [(c.resistor_group(["xrz"], dummies=False), False), ([c.capacitor("xcc")], False)]
+
+    # DDCC3's y1 is DDCC1's X node, so there pair A joins pair B under the X rows
+    pair_a = [([c.isolated(device) for device in c.abba("xm1", "xm2")], False)]
+    rows = [
+        long_resistors,
+        [(c.interdigitated(centroid(lower), "vss"), True)],
+        [(c.interdigitated(centroid(upper), "vss"), True)],
+    ]
+    if not highpass:
+        rows.append(pair_a)
+    rows += [
+        [(c.separate(c.abba("xpfd", "xpfo"), "vdd"), True),
+         (c.resistor_group(["xrfd", "xrfo"]), False)],
+        [(c.separate(c.abba("xpcd", "xpco"), "vdd"), True), ([c.single("xppcb")], False)],
+        [(c.separate(c.abba("xnmd", "xnmo"), "vss"), True),
+         (c.resistor_group(["xrmd", "xrmo"]), False)],
+        drivers,
+        [(c.interdigitated(centroid({"xnl8": c.units("xnl8"), "xnl9": c.units("xnl9")}), "vss"), True),
+         ([c.single("xnlb")], False)],
+    ]
+    if highpass:
+        rows.append(pair_a)
+    rows += [
+        [([c.isolated(device) for device in c.abba("xm3", "xm4")], False)],
+        [(c.separate(c.abba("xnc8", "xnc9"), "vss"), True), ([c.single("xncb")], False)],
+        [(c.separate(c.abba("xppx", "xppz"), "vdd"), True),
+         (c.resistor_group(["xrpx", "xrpz"]), False)],
+        [(c.separate(["xppb", "xppc", "xppl"], "vdd"), True)],
+    ]
+    return rows
+
+
+def resistor_rows():
+    core = Circuit({}, CORE_RESISTORS, {}, CORE_NETS)
+    return [[(core.resistor_group(["xr1", "xr2"]), False), (core.resistor_group(["xr3"]), False)]]
+
+
+# --------------------------------------------------------------------------
+# Blocks: rows wired through met2 tracks to met3 trunks at the right
+# --------------------------------------------------------------------------
+class Block:
+
+    def __init__(self, layout, name, devices):
+        self.cell = layout.create_cell(name)
+        self.devices = devices
+        self.y = 0
+        self.right = 0
+        self.taps = []          # (net, x, y) on met2 tracks
+
+    def place(self, rows):
+        """Rows bottom up, each ending at the same right edge next to the spine."""
+        widths = [self.arrange(row)[1] for row in rows]
+        self.right = max(widths)
+        for row, width in zip(rows, widths):
+            self.place_row(row, self.right - width)
+
+    def arrange(self, row):
+        """x of every cell in a row of groups, and the row's width."""
+        positions = []
+        x = None
+        for cells, shared in row:
+            for index, cell in enumerate(cells):
+                device = self.devices[cell.name]
+                margin = WELL_MARGIN if cell.isolated else 0
+                if x is None:
+                    x = -device.ring.left + margin
+                else:
+                    previous_cell, previous, previous_x = positions[-1]
+                    if cell.isolated and index > 0:
+                        step = 2 * WELL_GAP + WELL_STRIP
+                    elif cell.isolated:
+                        step = DNW_GAP + 2 * margin
+                    elif shared and index > 0:
+                        step = -device.ring_width
+                    else:
+                        step = CELL_GAP + (WELL_MARGIN if previous_cell.isolated else 0)
+                    x = previous_x + previous.ring.right - device.ring.left + step
+                positions.append((cell, device, x))
+        cell, device, x = positions[-1]
+        return positions, x + device.ring.right + (WELL_MARGIN if cell.isolated else 0)
+
+    def place_row(self, row, offset):
+        positions, _ = self.arrange(row)
+        lower, upper = [], []
+        for cell, _, _ in positions:
+            bottom_nets = cell.strips + cell.bottoms + ([cell.plates[1]] if cell.plates else [])
+            top_nets = cell.gates + cell.tops + ([cell.bulk] if cell.bulk else []) + ([cell.plates[0]] if cell.plates else [])
+            if cell.isolated:
+                top_nets.append("vdd")
+            lower += [net for net in bottom_nets if net not in lower]
+            upper += [net for net in top_nets if net not in upper]
+
+        margin = WELL_MARGIN if any(cell.isolated for cell, _, _ in positions) else 0
+        bottom = self.y + CHANNEL_GAP + TRACK_PITCH * len(lower) + margin
+        placed = []
+        for cell, device, x in positions:
+            terminals = (len(cell.strips), len(cell.gates), len(cell.tops), len(cell.bottoms))
+            drawn = (0, 0, 0, 0) if cell.plates else (
+                len(device.strips) if cell.strips else 0, len(device.gates) if cell.gates else 0,
+                len(device.top_pads) if cell.tops else 0, len(device.bottom_pads) if cell.bottoms else 0)
+            if terminals != drawn:
+                sys.exit(f"{cell.name}: the generator drew {drawn} terminals, the row wires {terminals}")
+            x += offset
+            y = bottom - device.ring.bottom
+            self.cell.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(x, y)))
+            placed.append((cell, device, x, y))
+
+        top = max(y + device.ring.top for _, device, _, y in placed)
+        lower_y = {net: bottom - margin - CHANNEL_GAP - TRACK_PITCH * k for k, net in enumerate(lower)}
+        upper_y = {net: top + margin + CHANNEL_GAP + TRACK_PITCH * k for k, net in enumerate(upper)}
+
+        for cells, _ in row:
+            rings = [device.ring.moved(db.Vector(x, y)) for cell, device, x, y in placed if cell in cells and cell.isolated]
+            if rings:
+                self.isolate(rings, upper_y["vdd"])
+
+        tapped = set()
+        for cell, device, x, y in placed:
+            if cell.plates:
+                self.capacitor(device, x, y, upper_y[cell.plates[0]], lower_y[cell.plates[1]], cell.plates)
+                continue
+            for net, strip in zip(cell.strips, device.strips):
+                self.stub(x + strip.center().x, y + strip.bottom, lower_y[net], net)
+            for net, pad in zip(cell.gates, device.gates):
+                self.stub(x + pad.center().x, y + pad.top, upper_y[net], net)
+            for net, pad in zip(cell.tops, device.top_pads):
+                self.stub(x + pad.center().x, y + pad.top, upper_y[net], net)
+            for net, pad in zip(cell.bottoms, device.bottom_pads):
+                self.stub(x + pad.center().x, y + pad.bottom, lower_y[net], net)
+            # one tap for each group of shared guard rings
+            group = next(index for index, (cells, _) in enumerate(row) if cell in cells)
+            shared = row[group][1] and not cell.isolated
+            if not shared or group not in tapped:
+                side = device.left_side
+                self.stub(x + side.center().x, y + side.top, upper_y[cell.bulk], cell.bulk)
+                tapped.add(group)
+
+        self.y = top + margin + CHANNEL_GAP + TRACK_PITCH * len(upper) + ROW_GAP
+
+    def stub(self, x, y, track_y, net):
+        centred(self.cell, MET1, x, (y + track_y) // 2, STUB, abs(track_y - y))
+        via1(self.cell, x, track_y)
+        self.taps.append((net, x, track_y))
+
+    def capacitor(self, device, x, y, top_y, bottom_y, nets):
+        """Top plate up on met4 and the bottom plate's strip down, each to a via3 and via2 stack."""
+        plate = device.top_plate.moved(db.Vector(x, y))
+        strip = device.bottom_plate.moved(db.Vector(x, y))
+        for shape, track_y, net in ((plate, top_y, nets[0]), (strip, bottom_y, nets[1])):
+            cx = shape.center().x
+            end = shape.top if track_y > shape.top else shape.bottom
+            centred(self.cell, MET4, cx, (end + track_y) // 2, PAD4, abs(track_y - end))
+            via3(self.cell, cx, track_y)
+            via2(self.cell, cx, track_y)
+            self.taps.append((net, cx, track_y))
+
+    def isolate(self, rings, vdd_y):
+        """One deep n-well around nfets whose own guard rings tap their p-wells.
+
+        An n-well ring closes the deep n-well, and n-well strips between
+        the cells split it into one p-well a cell.
+        """
+        cell = self.cell
+        wells = db.Region()
+        for ring in rings:
+            wells.insert(ring.enlarged(db.Vector(WELL_GAP, WELL_GAP)))
+        inner = wells.bbox()
+        well = inner.enlarged(db.Vector(um(1.03), um(1.03)))
+        outer = well.enlarged(db.Vector(um(0.4), um(0.4)))
+        box(cell, DNWELL, well.left, well.bottom, well.right, well.top)
+        cell.shapes(cell.layout().layer(*NWELL)).insert(db.Region(outer) - wells)
+
+        # The n-tap has met1 only at its right end, so that the gate stubs
+        # can cross it on met1 and the p-well tap stays clear at the left.
+        tap_y = (inner.top + outer.top) // 2
+        left, right = inner.left + um(0.3), inner.right - um(0.3)
+        box(cell, TAP, left, tap_y - 85, right, tap_y + 85)
+        box(cell, NSDM, left - 125, tap_y - 210, right + 125, tap_y + 210)
+        box(cell, LI, left, tap_y - 85, right, tap_y + 85)
+        count = (right - left - 2 * 120 - 170) // 340 + 1
+        for k in range(count):
+            centred(cell, LICON, left + 205 + 340 * k, tap_y, 170)
+        end = left + 205 + 340 * (count - 1)
+        centred(cell, MCON, end, tap_y, 170)
+        centred(cell, MET1, end, tap_y, 290, 230)
+        self.stub(end, tap_y, vdd_y, "vdd")
+
+    def wire(self, ports, labels):
+        """Run each track to its net's trunk; the ports' trunks run up to the block's top.
+
+        A net on one track alone, within one channel, gets no trunk.
+        """
+        cell = self.cell
+        tracks = {}
+        for net, x, y in self.taps:
+            tracks.setdefault((net, y), []).append(x)
+        rows_of = {}
+        for net, y in tracks:
+            rows_of.setdefault(net, []).append(y)
+        local = [net for net, ys in rows_of.items() if len(ys) == 1 and net not in ports]
+
+        # signal nets nearest the rows, so their tracks are the shortest
+        nets = [net for net in rows_of if net not in local]
+        nets = sorted(nets, key=lambda net: SPINE_ORDER.index(net) if net in SPINE_ORDER else len(SPINE_ORDER))
+        spine = self.right + um(2)
+        trunk_x = {net: spine + TRUNK_PITCH * k for k, net in enumerate(nets)}
+        for (net, y), xs in tracks.items():
+            if net in local:
+                box(cell, MET2, min(xs) - PAD1 // 2, y - TRACK // 2, max(xs) + PAD1 // 2, y + TRACK // 2)
+                continue
+            box(cell, MET2, min(xs) - PAD2 // 2, y - TRACK // 2, trunk_x[net] + PAD2 // 2, y + TRACK // 2)
+            via2(cell, trunk_x[net], y)
+        self.ports = {}
+        for net in nets:
+            ys = [y for (name, y) in tracks if name == net]
+            low, high = min(ys), max(ys)
+            if net in ports:
+                high = self.y
+                self.ports[net] = (trunk_x[net], high)
+            high = max(high, low + um(0.4))     # met3 area
+            box(cell, MET3, trunk_x[net] - TRUNK // 2, low - PAD3 // 2, trunk_x[net] + TRUNK // 2, high + PAD3 // 2)
+            if labels and net in ports:
+                label(cell, MET3, trunk_x[net], high, net)
+        return cell
+
+
+# --------------------------------------------------------------------------
+# Build
+# --------------------------------------------------------------------------
+def block_rows():
+    ddcc = Circuit(DDCC_MOSFETS, DDCC_RESISTORS, DDCC_CAPACITORS, DDCC_NETS)
+    return {"ddcc": ddcc_rows(ddcc), "ddcc_highpass": ddcc_rows(ddcc, highpass=True),
+            "core_resistors": resistor_rows()}
+
+
+def draw_blocks(names, labels):
+    every = block_rows()
+    requests = {}
+    for name in names:
+        for row in every[name]:
+            for cells, _ in row:
+                for cell in cells:
+                    requests[cell.name] = (cell.generator, cell.params)
+    layout = generate(requests)
+    devices = {name: Device(layout, name) for name in requests}
+    blocks = {}
+    for name in names:
+        block = Block(layout, name, devices)
+        block.place(every[name])
+        ports = DDCC_PORTS if name.startswith("ddcc") else RESISTOR_PORTS
+        block.wire(ports, labels)
+        blocks[name] = block
+    return layout, blocks
+
+
+def clear_shift(placed, block, centre):
+    """Smallest shift of an upper block whose port trunks pass clear of the lower tier's."""
+    lower = [(trans * db.Point(px, py)).x for trans, placed_block, _ in placed for px, py in placed_block.ports.values()]
+    upper = [px - block.right + centre for px, _ in block.ports.values()]
+    for step in range(0, 2 * TRUNK_PITCH, 10):
+        for shift in (step, -step):
+            if all(abs(x + shift - other) >= TRUNK + 400 for x in upper for other in lower):
+                return shift
+    sys.exit("no place for the upper tier's port trunks")
+
+
+def draw_core():
+    layout, blocks = draw_blocks(["ddcc", "ddcc_highpass", "core_resistors"], labels=False)
+    core = layout.create_cell("core")
+    instances = {name: (block, nets) for name, block, nets in CORE_DDCC}
+    instances["xres"] = ("core_resistors", None)
+
+    # The lower tier's tops are aligned under the core tracks. DDCC1's and
+    # DDCC3's spines face the resistor row between them, which keeps notch,
+    # highpass and vcm short.
+    top = max(blocks[instances[name][0]].y for name, tier in CORE_FLOORPLAN if tier.startswith("lower"))
+    upper = top + 2 * CHANNEL_GAP + CORE_TRACK_PITCH * len(CORE_PORTS)
+    placed = []
+    x = 0
+    for name, tier in CORE_FLOORPLAN:
+        block_name, nets = instances[name]
+        block = blocks[block_name]
+        bbox = block.cell.bbox()
+        if tier == "lower mirrored":
+            trans = db.Trans(db.Trans.M90, x + bbox.right, top - block.y)
+        elif tier == "lower":
+            trans = db.Trans(x - bbox.left, top - block.y)
+        else:
+            resistors = next(trans for trans, placed_block, _ in placed if placed_block is blocks["core_resistors"])
+            centre = (resistors * blocks["core_resistors"].cell.bbox()).center().x // 10 * 10
+            trans = db.Trans(db.Trans.M0, centre - block.right + clear_shift(placed, block, centre), upper + block.y)
+        core.insert(db.CellInstArray(block.cell.cell_index(), trans))
+        ports = dict(zip(DDCC_PORTS, nets)) if nets else {net: net for net in block.ports}
+        placed.append((trans, block, ports))
+        if tier.startswith("lower"):
+            x += bbox.width() + BLOCK_GAP
+
+    # port trunks run to the core tracks
+    base = top + CHANNEL_GAP
+    track_y = {net: base + CORE_TRACK_PITCH * k for k, net in enumerate(CORE_PORTS)}
+    spans = {}
+    for trans, block, ports in placed:
+        for port, (px, py) in block.ports.items():
+            net = ports[port]
+            point = trans * db.Point(px, py)
+            end = track_y[net] + (PAD3 // 2 if track_y[net] > point.y else -PAD3 // 2)
+            box(core, MET3, point.x - TRUNK // 2, point.y, point.x + TRUNK // 2, end)
+            via2(core, point.x, track_y[net])
+            spans.setdefault(net, []).append(point.x)
+    for net, xs in spans.items():
+        y = track_y[net]
+        box(core, MET2, min(xs) - PAD2 // 2, y - TRACK // 2, max(xs) + PAD2 // 2, y + TRACK // 2)
+        label(core, MET2, min(xs), y, net)
+    return layout, core
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    if len(sys.argv) > 1:
+        # one block alone, labelled, for a check of its own
+        name = sys.argv[1]
+        layout, blocks = draw_blocks([name], labels=True)
+        layout.write(str(OUT / f"{name}.gds"))
+        return
+    layout, core = draw_core()
+    layout.write(str(OUT / "core.gds"))
+
+
+if __name__ == "__main__":
+    main()
