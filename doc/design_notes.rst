@@ -138,51 +138,95 @@ run S5, given in the README.
    strongly degenerated fold sources and tails are the next step, within
    the fold headroom at the slow corner.
 
-2.6 Overload recovery at the fast corner (open)
+2.6 Overload recovery at the fast corner
    With the sink limiter the filter recovers from a 1.4 Vpp burst at tt and
-   at the slow corner. At the fast corner the band-pass stays at 1.77
-   times its clean amplitude after the burst. The result changes with the
-   350 Ohm integrator resistors (an ideal 350 Ohm recovers), so the state
-   is marginal and needs a closer look.
+   at the slow corner, but at the fast corner it stayed at 1.86 times its
+   clean band-pass amplitude (overload bench, fast, with the first-cut
+   bias). The state after the burst is a forced clipping cycle, not an
+   oscillation at a frequency of its own. In every cycle DDCC2's drive node
+   swings from 0.14 V to 1.48 V, so its X driver reaches both its source
+   and its sink limit, the all-pass reaches about 25 uA into its 10 kOhm,
+   and low-pass tops out at 1.80 V, where the Z outputs of DDCC1 and DDCC2
+   run out of headroom. The clean state needs 22.5 uA of about 27 uA of
+   class-A source. With the beta-multiplier bias of section 3, which gives
+   5.8 uA per output at the fast corner, the filter recovers (0.995). The
+   margin is thin: with the output currents scaled to 0.86 the filter
+   stays in the cycle for about 8 us before it recovers. The lasting fix
+   is more X and Z current in DDCC1 and DDCC2, which the offset redesign
+   of the ddcc gives (section 1).
+
+2.7 Kickback of the comparator
+   At the strobe edge band-pass and the comparator's reference step
+   together (-2.96 mV and -2.93 mV at tt, kickback bench), so the
+   differential step is only -0.03 mV. The strobe runs near f0, however,
+   so the kicks ring the band-pass, and 1 ns before the next edge
+   band-pass minus reference sits -2.8 mV from its idle level at tt and
+   -1.2 mV at the slow corner at code 24. This residual counts in the
+   mean offset.
+
+2.8 Follower with its real load
+   The loop gain of the vcm follower inside the IP (code 24, filter
+   biased, damping network and comparator reference in place) crosses
+   over at 10.2 MHz to 10.8 MHz with 73 to 83 degrees of margin (xloop,
+   each corner). It is measured with an AC current injected on the
+   follower's input net (xdut.vref) from the testbench, which adds nothing
+   to the product. H = v(vcm)/v(vref) is 1.0012 at low frequency, so the
+   phase of H/(1 - H) near -180 degrees there is an artefact of the
+   method and not a crossing.
+
+2.9 Operating point of another analysis
+   The AC benches ran an operating point, checked band-pass on it and then
+   ran AC, which finds its own operating point. In notch sample 6 the
+   first operating point failed every method and fell back to a transient
+   one near vcm, while the AC run found a clipped state by true gmin
+   stepping, so the notch lay at the edge of the sweep. Each AC run now
+   keeps its own operating point (keepopinfo). The deck checks all five
+   filter nodes in it, repeats the run without gmin stepping when one lies
+   more than 0.25 V from vcm, and writes the point to a file that the post
+   script checks. With a check on band-pass alone, 9 of 50 notch samples
+   had low-pass 0.95 V below vcm while the bias was being changed.
 
 3. Bias and comparator
 ----------------------
 
-3.0 Beta-multiplier current at the slow corner
-   The first bias core was a beta multiplier, whose current goes as
-   1/(mu·Cox·R^2). It gave 5.05 uA at tt but 3.51 uA at the slow corner, and
-   every DDCC+ current scales with it. The X stages then sourced only 15 uA,
-   the all-pass output clipped on the 400 mVpp calibration tone, and the
+3.1 Beta-multiplier current at the slow corner
+   A plain beta multiplier's current goes as 1/(mu·Cox·R^2). The first
+   one gave 5.05 uA at tt but 3.51 uA at the slow corner, and every DDCC+
+   current scales with it. The X stages then sourced only 15 uA, the
+   all-pass output clipped on the 400 mVpp calibration tone, and the
    calibration at the slow corner ended 4 codes off with f0 at 1.069 MHz.
-   The reference is now threshold-referenced: an NMOS holds its own VGS
-   across a string of the filter's 10 kOhm res_high_po units, so the
-   current follows 1/R within -8 % to +6 % over the corners. A PMOS diode
-   above the string leaves no headroom at the slow corner, so a plain PMOS
-   senses the string current and an NMOS follower shifts its level onto the
-   PMOS gates. Calibration at the slow corner then ends 2 codes from the AC
-   answer with f0 at 0.985 MHz.
+   A threshold-referenced core (VGS across a string of filter resistor
+   units) fixed the current but departed from the beta multiplier that
+   the specification names. The reference is now a beta multiplier again
+   (K = 4, weak inversion, two 10 kOhm filter units), whose current is
+   PTAT over R (1.85, 2.64 and 3.65 uA at slow, tt and fast, startup
+   bench). A VGS/R branch (an NMOS at 0.7 of the core current holding its
+   own VGS across 26 filter units) is summed onto each output, about
+   1.4 uA PTAT/R and 3.6 uA VGS/R. The temperature terms cancel, and each
+   output follows 1/R within -1.9 % to +3.2 % over the three corners and
+   within 2.2 % at four crossing corners.
 
-3.1 Bias did not start at the slow corner
+3.2 Bias did not start at the slow corner
    The release device was as strong as the diode and held off the weak
    long-L pull-up. The release device was cut to 1/8 of the diode, and the
    injector now pulls pbias straight to vss.
 
-3.2 Late start on a slow, cold ramp
+3.3 Late start on a slow, cold ramp
    On a 100 us ramp at the slow corner, coupling from pbias lifted nbias by
    0.44 V, which kept the nbias-gated pull-up off until VDD reached about
    1.55 V. A 1 pF MIM capacitor now holds nbias.
 
-3.3 False settling time
+3.4 False settling time
    Trapezoidal integration left about 0.15 uA of ringing in the meter
    current after the node voltages had settled. The start-up bench uses
    Gear integration.
 
-3.4 Alternating decisions
+3.5 Alternating decisions
    The SR latch loaded the StrongARM decision nodes directly, and its state
    steered the next decision by more than 10 mV. Two inverters on each side
    now buffer the NAND latch.
 
-3.5a Threshold-referenced core, first tries
+3.6 Threshold-referenced core, first tries
    A resistor level shift with a sink gated from the reference node had a
    false operating point at 150 uA (positive loop gain about 16). A follower
    sink gated from the reference node relaxed with a 12 us period at the
@@ -191,16 +235,35 @@ run S5, given in the README.
    degrees of margin at slow). The core now uses a plain res_high_po sink,
    injects on the PMOS gate node and has 7.2 pF.
 
-3.5 Decisions flipped by simulator error
+3.7 VGS/R loop oscillated
+   With no degeneration under the loop amplifier and 4 um long output
+   PMOS, the VGS/R loop crossed over at 2.9 MHz with -3 degrees of margin,
+   and the output current swung between 4.2 uA and 5.2 uA. 100 kOhm of
+   degeneration under the amplifier cuts the loop gain tenfold, the
+   output PMOS are 2 um long and the dominant node carries 9.8 pF. The
+   margin is 70 to 75 degrees at 0.7 MHz to 1.1 MHz in a scratch
+   loop-gain run at the three corners (no CI bench holds it, because the
+   loop can only be broken inside the cell). The start-up transients
+   settle without ringing.
+
+3.8 Reference current at the slow corner
+   Three degeneration units gave 1.19 uA of reference current at the slow
+   corner, close to the 1 uA start-up row. Two units give 1.85 uA.
+
+3.9 Loop amplifier headroom
+   At ss, 1.62 V and -40 C the loop amplifier keeps only 40 mV above its
+   saturation voltage. In triode the loop still regulates, with less gain.
+
+3.10 Decisions flipped by simulator error
    At the default reltol, decisions flipped at up to 10 mV of input. The
    comparator and offset benches run with reltol = 1e-5.
 
-3.6 First-cut comparator offset
+3.11 First-cut comparator offset
    The strong tail made the latch pair count 0.45 times at the input, and
    the offset was 3.6 mV sigma. A weak tail (W/L 1/1) cuts that to 0.2
    times, and the input devices are 5/1.
 
-3.7 Unequal kickback
+3.12 Unequal kickback
    The band-pass input sees 8 pF while the reference input saw only the
    vcm net, and the unequal kickback gave -10 mV to -14 mV of fixed offset.
    The reference input now has its own 8 pF behind 20 kOhm from vcm.
@@ -234,3 +297,51 @@ run S5, given in the README.
 5.4 Measure at the last time point
    ``meas tran ... find ... at=`` the stop time of the run fails as out of
    interval. The calibration bench reads the code 0.5 us before the end.
+
+5.5 Measures lost with their plot
+   A measure made in an AC plot is gone after the deck switches to the
+   operating-point plot, so the thd bench carries the phase-zero frequency
+   in a string variable.
+
+5.6 Options cleared by reset
+   ``reset`` clears options set in a control block, so ``keepopinfo`` was
+   lost in the calibration bench's AC search, and the operating-point
+   check read the previous AC plot. The option is a netlist line there.
+
+6. Core layout
+--------------
+
+6.1 Input p-wells shorted to vdd
+   In the first LVS of a DDCC+ all four input p-wells were shorted to vdd.
+   The n-tap's met1 contact and its vdd stub overlapped the p-well tap's
+   stub, and the shapes merged, which DRC cannot see. The vdd contact moved
+   to the other end of the n-tap.
+
+6.2 Metal 3 minimum area
+   Single-via trunks and the via stack at the MIM were under the 0.24 um2
+   minimum area of met3. Trunks have a minimum length, and the stack has a
+   0.5 um met3 pad.
+
+6.3 N-well spacing
+   Separate PMOS groups in one row were 1 um apart, under the 1.27 um
+   n-well spacing. Rings that are not shared are 1.8 um apart.
+
+6.4 Wire loads in the schematic
+   LVS refuses the estimated wire-load capacitors of the core schematic as
+   ideal elements. They leave the schematic when the whole-IP benches take
+   the extracted core.
+
+6.5 Trunks shorted across the tiers
+   A trunk of the upper tier landed on the same x as a trunk of the
+   resistor row and shorted vin to vss. The upper block is shifted until
+   its trunks clear those of the lower tier by 0.8 um.
+
+6.6 Wiring capacitance of the first floorplan
+   With the blocks side by side and every net running to one spine, the X
+   nodes carried 203 fF (highpass), 273 fF (notch) and 228 fF (allpass) of
+   wiring, and allpass coupled 44 fF to highpass. Rows aligned to the
+   spine, tails in two rows, signal trunks nearest the rows, no trunk for
+   nets that stay in one channel and a two-tier floorplan brought them to
+   55 fF, 86 fF and 54 fF. The core's notch depth moved with the wiring,
+   from 18.7 dB to 27.3 dB at the fast corner.
+

@@ -157,10 +157,12 @@ below in the same form.
      - The beta multiplier's current goes as 1/(mu·Cox·R^2) and falls
        30 % at the slow corner. The X stages clip on the calibration tone,
        and calibration ended 4 codes off with f0 at 1.069 MHz.
-     - A threshold-referenced (VGS/R) core whose current follows 1/R of the
-       filter's own resistor. This departs from the beta multiplier that
-       the specification names for the bias block.
-     - ``startup`` (``iref_r_ratio`` printed), ``cal`` at the slow corner.
+     - First a threshold-referenced (VGS/R) core, which departed from the
+       beta multiplier that the specification names. Now the beta
+       multiplier is the reference again, and a VGS/R branch of the
+       filter's own res_high_po is summed onto its outputs (R9 below).
+     - ``startup`` (``ibias_r_ratio`` printed at every corner), ``cal`` at
+       the slow corner.
    * - D2
      - With the tone referenced to vcm the filter loads vcm with about
        -100 uS above f0, and the follower's inductive output oscillated
