@@ -93,8 +93,10 @@ reasons in `signoff/pending`.
 
 `signoff` is a required tool: it is the project's sign-off, and only a
 verdict of SIGNOFF PASS is signed off. The other tools are ngspice 45 with
-its d_cosim and vlnggen, Verilator, Icarus Verilog, GNU make and Python 3
-with its venv module. Both make targets below first build a virtual
+its d_cosim and vlnggen, Verilator, Icarus Verilog, Magic and KLayout with
+the SKY130 PDK, GNU make, and Python 3 with its venv module. The core's
+layout script runs in the interpreter that `PYTHON_EXE` names, which must
+have the klayout module. Both make targets below first build a virtual
 environment in `build/venv` with the packages in `requirements.txt`, from the
 interpreter that `PYTHON` names (python3 by default).
 
