@@ -31,7 +31,7 @@ rcy1    up      y1_c    1k
 rcy2    up      y2_c    1k
 rcy3    up      y3_c    1k
 xc      y1_c y2_c y3_c x_c z_c biasc vdd 0 ddcc_highpass
-xrc     x_c     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
+xrc     x_c     cm      0       sky130_fd_pr__res_high_po_1p41 l=172.3
 cc      x_c     0       24f
 vzc     z_c     cm      0
 
@@ -40,7 +40,7 @@ ray1    halfp   y1_a    1k
 ray2    halfm   y2_a    1k
 ray3    cm      y3_a    1k
 xa      y1_a y2_a y3_a x_a z_a biasa vdd 0 ddcc_highpass
-xra     x_a     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
+xra     x_a     cm      0       sky130_fd_pr__res_high_po_1p41 l=172.3
 ca      x_a     0       24f
 vza     z_a     cm      0
 
@@ -49,7 +49,7 @@ rby1    cm      y1_b    1k
 rby2    cm      y2_b    1k
 rby3    up      y3_b    1k
 xb      y1_b y2_b y3_b x_b z_b biasb vdd 0 ddcc_highpass
-xrb     x_b     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
+xrb     x_b     cm      0       sky130_fd_pr__res_high_po_1p41 l=172.3
 cb      x_b     0       24f
 vzb     z_b     cm      0
 
@@ -66,7 +66,7 @@ rc2y1   up2     y1_c2   1k
 rc2y2   up2     y2_c2   1k
 rc2y3   up2     y3_c2   1k
 xc2     y1_c2 y2_c2 y3_c2 x_c2 z_c2 biasc2 vdd 0 ddcc
-xrc2    x_c2    cm      0       sky130_fd_pr__res_high_po w=1 l=29.6
+xrc2    x_c2    cm      0       sky130_fd_pr__res_high_po_1p41 l=42.2
 cc2     x_c2    0       24f
 vzc2    z_c2    cm      0
 
@@ -74,7 +74,7 @@ ra2y1   halfp2  y1_a2   1k
 ra2y2   halfm2  y2_a2   1k
 ra2y3   cm      y3_a2   1k
 xa2     y1_a2 y2_a2 y3_a2 x_a2 z_a2 biasa2 vdd 0 ddcc
-xra2    x_a2    cm      0       sky130_fd_pr__res_high_po w=1 l=29.6
+xra2    x_a2    cm      0       sky130_fd_pr__res_high_po_1p41 l=42.2
 ca2     x_a2    0       24f
 vza2    z_a2    cm      0
 
@@ -82,7 +82,7 @@ rb2y1   cm      y1_b2   1k
 rb2y2   cm      y2_b2   1k
 rb2y3   up2     y3_b2   1k
 xb2     y1_b2 y2_b2 y3_b2 x_b2 z_b2 biasb2 vdd 0 ddcc
-xrb2    x_b2    cm      0       sky130_fd_pr__res_high_po w=1 l=29.6
+xrb2    x_b2    cm      0       sky130_fd_pr__res_high_po_1p41 l=42.2
 cb2     x_b2    0       24f
 vzb2    z_b2    cm      0
 
@@ -96,7 +96,7 @@ rgy2    cm      y2_g    1k
 rgy3    cm      y3_g    1k
 vddg    vdd     vdd_g   0
 xg      y1_g y2_g y3_g x_g z_g biasg vdd_g 0 ddcc
-xrg     x_g     cm      0       sky130_fd_pr__res_high_po w=1 l=29.6
+xrg     x_g     cm      0       sky130_fd_pr__res_high_po_1p41 l=42.2
 cg      x_g     0       24f
 vzg     z_g     cm      0
 
@@ -110,9 +110,9 @@ rly1    tonel   y1_l    1k
 rly2    cm      y2_l    1k
 rly3    cm      y3_l    1k
 xl      y1_l y2_l y3_l x_l z_l biasl vdd 0 ddcc_highpass
-xrlx    x_l     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
+xrlx    x_l     cm      0       sky130_fd_pr__res_high_po_1p41 l=172.3
 clx     x_l     0       24f
-xrlz    z_l     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
+xrlz    z_l     cm      0       sky130_fd_pr__res_high_po_1p41 l=172.3
 clz     z_l     0       50f
 
 vts     tones   cm      dc 0 sin(0 0.046 1meg)
@@ -120,9 +120,9 @@ rsy1    tones   y1_s    1k
 rsy2    cm      y2_s    1k
 rsy3    cm      y3_s    1k
 xs      y1_s y2_s y3_s x_s z_s biass vdd 0 ddcc_highpass
-xrsx    x_s     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
+xrsx    x_s     cm      0       sky130_fd_pr__res_high_po_1p41 l=172.3
 csx     x_s     0       24f
-xrsz    z_s     cm      0       sky130_fd_pr__res_high_po w=1 l=121.8
+xrsz    z_s     cm      0       sky130_fd_pr__res_high_po_1p41 l=172.3
 csz     z_s     0       50f
 
 * ------------------------------------------------------------

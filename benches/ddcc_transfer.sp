@@ -27,7 +27,7 @@ ry33    cm      y3_3    1k
 * ------------------------------------------------------------
 xd      y1 y2 y3 x z bias1 vdd 0 ddcc
 vix     x       x_load  0
-xrl     x_load  cm      0       sky130_fd_pr__res_high_po w=1 l=29.6
+xrl     x_load  cm      0       sky130_fd_pr__res_high_po_1p41 l=42.2
 cl      x_load  0       24f
 viz     z       z_set   0
 
@@ -36,10 +36,10 @@ viz     z       z_set   0
 * ------------------------------------------------------------
 xd3     y1_3 y2_3 y3_3 x3 z3 bias3 vdd 0 ddcc_highpass
 vix3    x3      x3_load 0
-xrl3a   x3_load r3ab    0       sky130_fd_pr__res_high_po w=1 l=29.6
-xrl3b   r3ab    r3bc    0       sky130_fd_pr__res_high_po w=1 l=29.6
-xrl3c   r3bc    r3cd    0       sky130_fd_pr__res_high_po w=1 l=29.6
-xrl3d   r3cd    cm      0       sky130_fd_pr__res_high_po w=1 l=29.6
+xrl3a   x3_load r3ab    0       sky130_fd_pr__res_high_po_1p41 l=42.2
+xrl3b   r3ab    r3bc    0       sky130_fd_pr__res_high_po_1p41 l=42.2
+xrl3c   r3bc    r3cd    0       sky130_fd_pr__res_high_po_1p41 l=42.2
+xrl3d   r3cd    cm      0       sky130_fd_pr__res_high_po_1p41 l=42.2
 cl3     x3_load 0       24f
 viz3    z3      z_set   0
 

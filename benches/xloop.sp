@@ -194,12 +194,15 @@ meas ac lag3 find lph3 at=1e6
 meas ac lag4 find lph4 at=1e6
 meas ac zout find zmag at=1e6
 
-let pm1 = 180 + phase1
-let pm2 = 180 + phase2
-let pm3 = 180 + phase3
-let pm4 = 180 + phase4
-let pm5 = 180 + phase5
-let pm5last = 180 + phase5last
+* The continuous phase of the in-IP loop starts near +/-180 degrees (H is
+* just above 1 at low frequency), so every crossover phase is wrapped into
+* -270 to +90 degrees before the margin is taken.
+let pm1 = 180 + phase1 - 360 * floor((phase1 + 270) / 360)
+let pm2 = 180 + phase2 - 360 * floor((phase2 + 270) / 360)
+let pm3 = 180 + phase3 - 360 * floor((phase3 + 270) / 360)
+let pm4 = 180 + phase4 - 360 * floor((phase4 + 270) / 360)
+let pm5 = 180 + phase5 - 360 * floor((phase5 + 270) / 360)
+let pm5last = 180 + phase5last - 360 * floor((phase5last + 270) / 360)
 if pm5last < pm5
   let pm5 = pm5last
 end

@@ -13,21 +13,21 @@ xmsb    pbias   ibias vss   vss     sky130_fd_pr__nfet_01v8 w=20   l=2   ad=5.8 
 xmspc   pcas    ibias vss   vss     sky130_fd_pr__nfet_01v8 w=20   l=2   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ 2 uA into the fold cascode bias
 
 * PMOS bias diode, a 1/12.5 replica of the X and Z loads
-xrpb    vdd     pb_deg  vss         sky130_fd_pr__res_high_po w=2 l=200                                        $ 33 k, 12.5 times the load degeneration
+xrpb    vdd     pb_deg  vss         sky130_fd_pr__res_high_po_1p41 l=140.6                                   $ 33 k, 12.5 times the load degeneration
 xppb    pbias   pbias pb_deg vdd    sky130_fd_pr__pfet_01v8 w=7.2  l=2   ad=2.088 as=2.088 pd=14.98  ps=14.98  $ load width / 12.5
 
 * fold cascode gate, one source drop below the fold nodes
-xrpcb   vdd     pc_deg  vss         sky130_fd_pr__res_high_po w=0.35 l=160                                     $ 160 k, 0.32 V stands in for load drop plus VSD
+xrpcb   vdd     pc_deg  vss         sky130_fd_pr__res_high_po_0p35 l=160                                     $ 160 k, 0.32 V stands in for load drop plus VSD
 xppcb   pcas    pcas  pc_deg vdd    sky130_fd_pr__pfet_01v8 w=2.2  l=0.5 ad=0.638 as=0.638 pd=4.98   ps=4.98   $ same density as the fold cascodes
 
 * NMOS cascode gate, VGS above a resistor that copies the driver source
-xrpc    vdd     nc_deg  vss         sky130_fd_pr__res_high_po w=2 l=200
+xrpc    vdd     nc_deg  vss         sky130_fd_pr__res_high_po_1p41 l=140.6
 xppc    ncas    pbias nc_deg vdd    sky130_fd_pr__pfet_01v8 w=7.2  l=2   ad=2.088 as=2.088 pd=14.98  ps=14.98  $ 2 uA
 xncb    ncas    ncas  nc_src vss    sky130_fd_pr__nfet_01v8 w=0.64 l=0.5 ad=0.186 as=0.186 pd=1.86   ps=1.86   $ cascode width / 12.5
-xrcb    nc_src  vss     vss         sky130_fd_pr__res_high_po w=0.35 l=215                                     $ 215 k, holds the driver drains near 0.45 V
+xrcb    nc_src  vss     vss         sky130_fd_pr__res_high_po_0p35 l=215                                     $ 200 k, holds the driver drains near 0.4 V
 
 * sink limit gate
-xrpl    vdd     pl_deg  vss         sky130_fd_pr__res_high_po w=2 l=200                                        $ 33 k, as the PMOS bias diode
+xrpl    vdd     pl_deg  vss         sky130_fd_pr__res_high_po_1p41 l=140.6                                   $ 33 k, as the PMOS bias diode
 xppl    limit   pbias pl_deg vdd    sky130_fd_pr__pfet_01v8 w=7.2  l=2   ad=2.088 as=2.088 pd=14.98  ps=14.98  $ load width / 12.5, 2 uA
 xnlb    limit   limit vss   vss     sky130_fd_pr__nfet_01v8 w=3    l=1   ad=0.87  as=0.87  pd=6.58   ps=6.58   $ limiter width / 21.25, so the limit is 1.7 x 2 uA x 12.5
 
@@ -51,8 +51,8 @@ xm2     fold_diode y2 pair_a2 pair_a2 sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96
 xm3     fold_out   y3 pair_b1 pair_b1 sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm4     fold_diode x  pair_b2 pair_b2 sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-xrsa    pair_a1 pair_a2 vss         sky130_fd_pr__res_high_po w=0.35 l=189                                     $ 175 k
-xrsb    pair_b1 pair_b2 vss         sky130_fd_pr__res_high_po w=0.35 l=189                                     $ 175 k
+xrsa    pair_a1 pair_a2 vss         sky130_fd_pr__res_high_po_0p35 l=189                                     $ 175 k
+xrsb    pair_b1 pair_b2 vss         sky130_fd_pr__res_high_po_0p35 l=189                                     $ 175 k
 
 * ------------------------------------------------------------
 * ---- Folded cascode and NMOS mirror ----
@@ -60,8 +60,8 @@ xrsb    pair_b1 pair_b2 vss         sky130_fd_pr__res_high_po w=0.35 l=189      
 * The fold nodes sit one PMOS saturation drop below VDD, which keeps the
 * input drains high. The mirror is a 1/6.25 replica of the X driver, so the
 * drive node rests where the driver needs it at every corner.
-xrfd    vdd     fd_deg  vss         sky130_fd_pr__res_high_po w=2 l=29.3                                       $ 4.9 k, 60 mV at 12 uA
-xrfo    vdd     fo_deg  vss         sky130_fd_pr__res_high_po w=2 l=29.3
+xrfd    vdd     fd_deg  vss         sky130_fd_pr__res_high_po_2p85 l=42.3                                    $ 4.9 k, 60 mV at 12 uA
+xrfo    vdd     fo_deg  vss         sky130_fd_pr__res_high_po_2p85 l=42.3
 xpfd    fold_diode pbias fd_deg vdd sky130_fd_pr__pfet_01v8 w=20   l=1   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ 12 uA: 8 uA of tails plus 4 uA fold
 xpfo    fold_out   pbias fo_deg vdd sky130_fd_pr__pfet_01v8 w=20   l=1   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ L = 1 um: fold node capacitance
 xpcd    mirror  pcas  fold_diode vdd sky130_fd_pr__pfet_01v8 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58  ps=10.58  $ weak inversion, small drain on the mirror
@@ -69,8 +69,8 @@ xpco    drive   pcas  fold_out  vdd sky130_fd_pr__pfet_01v8 w=5    l=0.5 ad=1.45
 
 xnmd    mirror  mirror md_deg vss   sky130_fd_pr__nfet_01v8 w=1.28 l=1   ad=0.371 as=0.371 pd=3.14   ps=3.14   $ driver width / 6.25
 xnmo    drive   mirror mo_deg vss   sky130_fd_pr__nfet_01v8 w=1.28 l=1   ad=0.371 as=0.371 pd=3.14   ps=3.14
-xrmd    md_deg  vss     vss         sky130_fd_pr__res_high_po w=1 l=17                                         $ 5.8 k, driver degeneration x 5.8
-xrmo    mo_deg  vss     vss         sky130_fd_pr__res_high_po w=1 l=17
+xrmd    md_deg  vss     vss         sky130_fd_pr__res_high_po_1p41 l=24.4                                    $ 5.9 k, driver degeneration x 5.8
+xrmo    mo_deg  vss     vss         sky130_fd_pr__res_high_po_1p41 l=24.4
 
 * ------------------------------------------------------------
 * ---- X driver and Z copy ----
@@ -87,8 +87,8 @@ xnl9    z_lim   limit vss   vss     sky130_fd_pr__nfet_01v8 w=64   l=1   ad=18.5
 xnc8    x       ncas  x_cas vss     sky130_fd_pr__nfet_01v8 w=8    l=0.5 ad=2.32  as=2.32  pd=16.58  ps=16.58  $ matches the Z cascode drain voltage
 xnc9    z       ncas  z_cas vss     sky130_fd_pr__nfet_01v8 w=8    l=0.5 ad=2.32  as=2.32  pd=16.58  ps=16.58  $ Z output resistance
 
-xrpx    vdd     x_load  vss         sky130_fd_pr__res_high_po w=2 l=16                                         $ 2.8 k, 64 mV at 23 uA
-xrpz    vdd     z_load  vss         sky130_fd_pr__res_high_po w=2 l=16
+xrpx    vdd     x_load  vss         sky130_fd_pr__res_high_po_2p85 l=23.3                                    $ 2.8 k, 64 mV at 23 uA
+xrpz    vdd     z_load  vss         sky130_fd_pr__res_high_po_2p85 l=23.3
 xppx    x       pbias x_load vdd    sky130_fd_pr__pfet_01v8 w=90   l=2   ad=26.1  as=26.1  pd=180.58 ps=180.58 $ 180 um2: 0.6 mV pair sigma, Vdsat 0.1 V
 xppz    z       pbias z_load vdd    sky130_fd_pr__pfet_01v8 w=90   l=2   ad=26.1  as=26.1  pd=180.58 ps=180.58
 
@@ -98,7 +98,7 @@ xppz    z       pbias z_load vdd    sky130_fd_pr__pfet_01v8 w=90   l=2   ad=26.1
 * These two lines are the only difference from ddcc. The 40 kOhm load
 * raises the X stage gain four times and puts the x pole near 50 MHz, so
 * the drive node gets a capacitor, and the series zero sits near that pole.
-xrz     drive   comp    vss         sky130_fd_pr__res_high_po w=0.69 l=32                                      $ 15.6 k, zero near the x pole
+xrz     drive   comp    vss         sky130_fd_pr__res_high_po_0p69 l=32                                      $ 15.6 k, zero near the x pole
 xcc     comp    vss                 sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                       $ 250 fF, crossover near 50 MHz
 
 .ends ddcc_highpass
