@@ -86,6 +86,16 @@ run S5, given in the README.
    currents and leave low-pass with no net drive. 64/1 with a 3 um
    replica at L = 1 gives the final limit.
 
+1.13 Wider inputs in ddcc_highpass
+   Input devices of 96/0.5 (four times the width) with X and Z cascodes at
+   L = 1 took the DDCC3 loop to negative margin at every corner (-14
+   degrees at tt) and Cx to 88.9 fF, while |Iz/Ix| stayed at 1.0112. The
+   wider devices would need the drive-node compensation sized again. The
+   cell keeps 24/0.5 inputs. |Iz/Ix| is set by the X node's output
+   resistance (about 3.6 MOhm, mostly the degenerated 90/2 PMOS load)
+   against the 40 kOhm load, and L = 1 NMOS cascodes raised it by only
+   1 %.
+
 2. Filter
 ---------
 
@@ -129,14 +139,46 @@ run S5, given in the README.
 
 2.5 Band-pass offset (open)
    Over 50 mismatch samples the band-pass output offset is 31 mV sigma
-   with a mean of 11 mV, against about 5 mV in the offset budget, so the
-   decision phase error reaches 0.54 rad at 3 sigma. The comparator adds
-   only 2.3 mV sigma. Each DDCC+ input offset is dominated by the mismatch
-   of its fold sources and split tails divided by the degenerated input
-   transconductance (1/175 kOhm): 1 % of the 12.7 uA fold current alone
-   is 22 mV. The budget counted only the input devices. Larger and more
-   strongly degenerated fold sources and tails are the next step, within
-   the fold headroom at the slow corner.
+   with a mean of 11 mV, so the decision phase error reaches 0.54 rad at
+   3 sigma (offset bench, tt). The comparator adds only 2.3 mV sigma. The
+   offset_share bench, which steps one device group at a time by one
+   sigma of the kit's own mismatch, gives 22.5 mV for one ddcc at tt. The
+   groups are given in the table below.
+
+   ============================  ===========
+   Group                         Share (mV)
+   ============================  ===========
+   NMOS mirror (1.28/1)          15.7
+   fold sources (20/1, 60 mV)    14.5
+   split tails (40/2)            5.9
+   drivers, Z-to-X times R       2.8
+   input devices (24/0.5)        1.9
+   one ddcc                      22.5
+   ============================  ===========
+
+   A current error at a fold node is divided by the degenerated pair's
+   Gm of about 10 uS, so 1 % of the 12 uA fold current is about 12 mV.
+   The plan's allocation also counted Avt per pair, while the kit applies
+   it to each device, so an input pair's share is sqrt(2) larger than the
+   allocation assumed.
+
+   A second attempt, reviewed before it was built (design review,
+   section 5), doubled Gm (Rs of 75 kOhm, It.Rs of 0.30 V), degenerated
+   the tails (12/6 on 25 kOhm) and the mirror (24/12 on 25 kOhm, 0.15 V),
+   used 80/5 fold sources on 0.10 V with 10/0.5 cascodes at 6 uA, and put
+   110 fF across each Rs for the loop. It gave 3.3 mV for one ddcc
+   (offset_share), and in a scratch run with a longer hold delay the
+   band-pass offset was 4.4 mV sigma with a mean of -0.15 mV over 50
+   samples, which with the comparator estimates 0.075 rad. It was not
+   installed, for three reasons. Its bias nodes (7 pF of fold-source
+   gates, the long mirror) settle 2 us to 3 us after the bias starts,
+   later than the 3 us hold delay of the top, and 33 of 50 offset samples
+   latched with band-pass 0.6 V above or 1.05 V below vcm. The slow
+   mirror's doublet near 3 MHz sits on the pole and zero of the vcm
+   damping network (1.2 MHz and 3.5 MHz) and left the follower's loop in
+   the IP at 49 degrees at tt. PMOS cascodes with the body on the source
+   made gmin stepping fail on the whole IP. A longer hold delay also
+   needs the SAR's first decision moved later.
 
 2.6 Overload recovery at the fast corner
    With the sink limiter the filter recovers from a 1.4 Vpp burst at tt and

@@ -77,8 +77,9 @@ sign-off configuration.
      - ``offset`` (row ``phase_err`` over 50 samples, comparator and
        band-pass parts printed apart). The row is not met yet: the
        band-pass offset is 31 mV sigma, set by fold-source and tail
-       mismatch that the budget left out. The kickback transient has not
-       been built yet.
+       mismatch that the budget left out. ``kickback`` prints the
+       band-pass and reference steps at the strobe and the residual before
+       the next edge.
    * - R7
      - The SAR sampled cmp on the strobe edge that fires the comparator.
      - moderate
@@ -170,3 +171,165 @@ below in the same form.
      - 1.5 kOhm in series with 30 pF on vcm.
      - ``outputs``, ``cal`` and ``overload`` at every corner.
 
+4. Review of the revised plan
+-----------------------------
+
+The first cut met its typical-corner rows and calibrated at all three
+corners, but left the decision phase error at 0.54 rad and departed from the
+beta multiplier. The plan was revised, and one reviewer who had no part in
+it worked cases through the revision by hand from the specification, the
+revised plan and the first-cut netlists. The table below gives each finding
+and the test or run that covers it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - Class-A X and Z stages sized for a plain beta multiplier's
+       slow-corner current (0.70 of typical) bring the supply current to
+       385 uA to 410 uA at tt. Sized for tt instead, the all-pass clips at
+       the slow corner.
+     - serious
+     - The beta multiplier with its start-up stays the reference, and a
+       VGS/R branch of the filter's own res_high_po is summed onto its
+       output, so the current follows 1/R and not T.
+     - ``startup`` (reference and output current, ``ibias_r_ratio`` at every
+       corner and four crossings), row ``idd`` at tt, ``cal`` at slow.
+   * - R10
+     - 1 mV of Z-to-X error times R needs about 550 um2 of Z load and
+       170 fF of Cx at the slow-corner low-pass peak.
+     - serious
+     - The allocation gives the Z-to-X error 2.0 mV and takes it back from
+       the input devices and tails.
+     - ``offset_share`` (Z-to-X share printed), row ``phase_err``. Not met
+       yet: the redesigned ddcc was not installed (design notes 2.5).
+   * - R11
+     - With code 32 in reset, trim plates that were never switched float
+       near 1.04 V, and the first turn-on of bit 4 steps low-pass and
+       band-pass by -0.25 V, which takes the all-pass below the ddcc range.
+     - serious
+     - Code 63 while rst_n is low, 32 when the search starts.
+     - ``sar`` (code 63 in reset, 32 from the releasing edge), ``cal``
+       (lowest all-pass and notch levels printed) at every corner and at
+       the crossings.
+   * - R12
+     - DDCC3's lowest input gates reach 0.655 V at Q = 2.15, below the
+       0.66 V floor, and the first cut shows 4.8 % X error on pair A at the
+       slow corner.
+     - minor
+     - Wider input devices in ddcc_highpass.
+     - ``ddcc_range`` at slow and ``thd`` at slow. The wider inputs failed
+       the loop and are not built (design notes 1.13).
+   * - R13
+     - R1 against R2 sets the notch. Single 1 x 29.6 um units give 5.5 % at
+       3 sigma (25 dB), so the 30 dB stretch row is out of reach.
+     - minor
+     - More resistor area, in the kit's widths.
+     - R1 and R2 are two 1.41 x 20.5 um units each in a common-centroid row
+       (2.4 times the first area). Rows ``notch_depth``,
+       ``notch_depth_30`` (stretch) and ``core_notch_depth``.
+   * - R14
+     - An AC bench measured a latched operating point (band-pass gain
+       0.002) and printed f0 and Q as if measured.
+     - serious
+     - Every AC bench checks the operating point that its own analysis
+       used on low-pass, band-pass, notch, all-pass and high-pass (within
+       0.25 V of vcm) and fails with a clear message otherwise.
+     - ``outputs``, ``notch``, ``thd``, ``idd`` and ``cal`` through their
+       post scripts, and tests with clipped, missing and garbled
+       operating-point listings.
+   * - R15
+     - The signal-ground follower's stability was shown against resistors
+       and 0.1 pF, while its real load is the filter (about -100 uS on vcm
+       from 1.5 MHz to 40 MHz) and the damping network.
+     - serious
+     - The follower's loop gain is measured inside the whole IP with the
+       filter biased, at every corner.
+     - ``xloop`` (fifth loop, the follower inside the IP, AC current
+       injected on its input net), row ``x_loop_pm`` at every corner.
+
+5. Review of the ddcc redesign
+------------------------------
+
+The ddcc cell was redesigned for the decision phase error. Before it was
+built, a sizing plan made from one-sigma steps on each device group was
+reviewed by one reviewer who had no part in it, with the specification and
+the revised plan only. The reviewer worked the slow and fast corners by hand
+and with operating-point runs of the proposed fold stack. The plan was then
+changed as the table below gives. The changed design met its offset in
+scratch runs but was not installed (design notes 2.5), so the rows below
+are covered only where a row names a bench that runs on the product.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A 40/10 fold source on 0.20 V of degeneration needs VSG = 1.47 V at
+       12 uA at ss, 1.62 V, -40 C, which puts its gate below VSS.
+     - serious
+     - Fold sources about 80/5 on 0.10 V, PMOS cascodes with the body on
+       the source.
+     - The design was not installed. The fold stack of the second attempt
+       kept every device saturated at the three corners in scratch runs.
+   * - F2
+     - The supply-tracking cascode bias left the fold sources with 76 mV of
+       VSD against a 0.23 V saturation voltage at the slow corner, and the
+       X loop loses about 22 degrees with a fold source in triode.
+     - serious
+     - As F1, with the fold stack's headroom checked at every corner.
+     - As F1.
+   * - F3
+     - A fold-source gate bias taken from a resistor to VSS carries
+       (VDD - VSG)/R, 6.4 uA at the slow corner against 7.3 uA of tails, so
+       the cascode current goes negative.
+     - serious
+     - Every gate bias whose current must follow 1/R stays on a sink fed
+       from the bias input.
+     - As F1. The fold-source gates sit on a sink fed from the bias input.
+   * - F4
+     - Per-cell bias branches of 17 uA on three ddcc instances bring the
+       supply current to 397 uA at tt.
+     - moderate
+     - Bias branches of 1 to 2 uA each.
+     - Row ``idd``.
+   * - F5
+     - A 30 MHz X loop crossover raises Q to 2.31 (limit 2.3) unless the
+       integrator lead resistors are changed.
+     - moderate
+     - Crossover kept near 45 to 50 MHz at tt.
+     - Rows ``x_loop_pm``, ``q_bp``, ``function``.
+   * - F6
+     - X and Z stages at 30 uA give 1.42 MOhm of Z output resistance.
+     - moderate
+     - X and Z cascodes at L = 1.
+     - Row ``ddcc_zout``.
+   * - F7
+     - The cascode bias replica runs at 1.66 uA at the slow corner against
+       4 uA in the cascodes, so the fold nodes sit up to 32 mV low.
+     - minor
+     - Replica sized for the cascode density at the slow corner.
+     - As F1.
+   * - F8
+     - The offset estimate assumed 48/1 inputs, which give Cx = 91 fF.
+     - minor
+     - The estimate is quoted for the sizes built (24/1 inputs).
+     - ``offset_share``, row ``phase_err``.
+
+The reviewer also found that the allocation of the plan counted Avt per
+pair, while the kit applies it to each device, so an input pair's share is
+sqrt(2) larger than the allocation assumed. The budgets that held were the
+offset arithmetic (up to 3.6 mV sigma per ddcc meets the row), the
+cancellation of the signal-ground buffer's offset, Cx with 24/1 inputs and
+the single operating point of the resistor-ended bias replicas.
