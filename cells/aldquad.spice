@@ -80,6 +80,12 @@ xcreference     reference vss             sky130_fd_pr__cap_mim_m3_1 w=63 l=63  
 * Estimated wire loads
 * --------------------------------------------------------------------------
 cwvref          vref      vss   5f
+cwnotch         notch     vss   4f
+cwallpass       allpass   vss   4f
+cwhighpass      highpass  vss   4f
+cwlp            lowpass   vss   10f
+cwbp            bandpass  vss   10f
+cwvcm           vcm       vss   15f
 cwstrobe        strobe    vss   10f
 cwcmp           cmp       vss   5f
 

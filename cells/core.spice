@@ -33,14 +33,4 @@ xr3f            r3e       r3f       vss  sky130_fd_pr__res_high_po_1p41 l=20.5
 xr3g            r3f       r3g       vss  sky130_fd_pr__res_high_po_1p41 l=20.5
 xr3h            r3g       vcm       vss  sky130_fd_pr__res_high_po_1p41 l=20.5
 
-* --------------------------------------------------------------------------
-* Estimated wire loads
-* --------------------------------------------------------------------------
-cwnotch         notch     vss   4f
-cwallpass       allpass   vss   4f
-cwhighpass      highpass  vss   4f
-cwlp            lp        vss   10f
-cwbp            bp        vss   10f
-cwvcm           vcm       vss   15f
-
 .ends core

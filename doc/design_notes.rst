@@ -426,3 +426,53 @@ limits here as at the main corners. The Z output resistance falls to
 0.89 MOhm and 1.18 MOhm at the low-R crossings, below the project's 1.5 MOhm,
 because the bias current follows 1/R upward while the Z cascode and load
 keep their sizes. Both stay listed in signoff/pending.
+
+6.7 Resistor terminals of the wide strips
+   The heads of the 2p85 and 5p73 strips are wider than tall, so the
+   terminal finder of the layout script found no pads. It now takes the
+   tallest pads, and only the narrow ones where there are any.
+
+6.8 MIM via stacks
+   Strap ends taken from half-nanometre plate centres left a sliver that
+   both DRC decks read as a metal 4 spacing error, and via stacks on a
+   row's first track sat 0.55 um from the bottom plate (1.2 um needed).
+   Strap ends are snapped to the grid inside the plate, and rows with a
+   MIM keep a 1 um margin.
+
+6.9 vcm left open
+   Jumper detection treated vcm, on two adjacent heads of the ABBA row,
+   as an internal link, and LVS found vcm short of two resistor ends. Port
+   nets never get jumpers.
+
+6.10 Coupling between signal trunks
+   A new spine column opened next to a signal port, so DDCC3's y1 and y2
+   trunks ran side by side and coupled notch to low-pass by 8.8 fF. The
+   columns next to a signal port are checked before use.
+
+6.11 LVS and resistor length
+   LVS merges series strips and compares no body length, so a chained
+   layout matched a single-strip schematic. The layout's size table is
+   held to the schematic by reading, not by LVS.
+
+6.12 Second floorplan
+   DDCC1 and DDCC3 sit spine to spine with the resistor rows above the gap
+   between them, and quiet gate nets run on a track just above their
+   devices. The X nodes carry 50 fF (notch), 39 fF (allpass) and 40 fF
+   (highpass) of extracted capacitance beyond the devices' own, against
+   86 fF, 54 fF and 55 fF in the first cut, and the core is 0.31 mm2
+   instead of 0.43 mm2. DDCC3's pair A next to its tails put 80 fF on
+   notch and gave a 16.9 dB notch at the fast corner on the core alone.
+   Above the loads it gives 50 fF and 24.7 dB.
+
+6.13 Extracted core in the whole IP (open)
+   With the extracted core in the whole-IP benches, the outputs at code 24
+   lose gain above 5 MHz and peak near 50 MHz (at the fast corner the
+   notch falls to 0.65 at 20 MHz and rises to 0.81 at 50 MHz, and the
+   high-pass reaches 1.34 at 50 MHz, against 0.79 and 0.66 on the
+   schematic). The function row gave 0.77 dB at tt and 1.12 dB at the
+   fast corner, where notch at 5 f0 (-1.0 dB) and all-pass at f0
+   (+1.1 dB) set it. Longer integrator lead resistors (450 Ohm to
+   650 Ohm) lowered Q but left the gain error at 1.02 dB to 1.06 dB. The
+   X follower loops inside the extracted core are the suspect (pair
+   sources carry 68 fF to 128 fF of wiring), and no bench measures their
+   margin yet, so the whole-IP benches stay on the schematic core.

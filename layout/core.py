@@ -19,119 +19,132 @@ DEVICES = OUT / "devices"
 # MOSFETs: generator, total width, length, units, fingers a unit. Devices of
 # one interdigitated group must have the same finger width.
 DDCC_MOSFETS = {
-    "xmb":    ("nfet_01v8",  50,    2,    5, 2),
-    "xmsb":   ("nfet_01v8",  20,    2,    2, 2),
-    "xmspc":  ("nfet_01v8",  20,    2,    2, 2),
-    "xmt1":   ("nfet_01v8",  40,    2,    4, 2),
-    "xmt2":   ("nfet_01v8",  40,    2,    4, 2),
-    "xmt3":   ("nfet_01v8",  40,    2,    4, 2),
-    "xmt4":   ("nfet_01v8",  40,    2,    4, 2),
-    "xm1":    ("nfet_01v8",  24,    0.5,  2, 2),
-    "xm2":    ("nfet_01v8",  24,    0.5,  2, 2),
-    "xm3":    ("nfet_01v8",  24,    0.5,  2, 2),
-    "xm4":    ("nfet_01v8",  24,    0.5,  2, 2),
-    "xnmd":   ("nfet_01v8",  1.28,  1,    2, 1),
-    "xnmo":   ("nfet_01v8",  1.28,  1,    2, 1),
-    "xn8":    ("nfet_01v8",  8,     1,    2, 1),
-    "xn9":    ("nfet_01v8",  8,     1,    2, 1),
-    "xnl8":   ("nfet_01v8",  64,    1,    4, 2),
-    "xnl9":   ("nfet_01v8",  64,    1,    4, 2),
-    "xnc8":   ("nfet_01v8",  8,     0.5,  2, 1),
-    "xnc9":   ("nfet_01v8",  8,     0.5,  2, 1),
-    "xnlb":   ("nfet_01v8",  3,     1,    1, 1),
-    "xncb":   ("nfet_01v8",  0.64,  0.5,  1, 1),
-    "xppx":   ("pfet_01v8",  90,    2,    2, 4),
-    "xppz":   ("pfet_01v8",  90,    2,    2, 4),
-    "xppb":   ("pfet_01v8",  7.2,   2,    1, 2),
-    "xppc":   ("pfet_01v8",  7.2,   2,    1, 2),
-    "xppl":   ("pfet_01v8",  7.2,   2,    1, 2),
-    "xpfd":   ("pfet_01v8",  20,    1,    2, 2),
-    "xpfo":   ("pfet_01v8",  20,    1,    2, 2),
-    "xpcd":   ("pfet_01v8",  5,     0.5,  2, 1),
-    "xpco":   ("pfet_01v8",  5,     0.5,  2, 1),
-    "xppcb":  ("pfet_01v8",  2.2,   0.5,  1, 1),
+    "xmb":    ("nfet_01v8",  50,     2,     5, 2),
+    "xmsb":   ("nfet_01v8",  20,     2,     2, 2),
+    "xmspc":  ("nfet_01v8",  20,     2,     2, 2),
+    "xppb":   ("pfet_01v8",  7.2,    2,     1, 2),
+    "xppcb":  ("pfet_01v8",  2.2,    0.5,   1, 1),
+    "xppc":   ("pfet_01v8",  7.2,    2,     1, 2),
+    "xncb":   ("nfet_01v8",  0.64,   0.5,   1, 1),
+    "xppl":   ("pfet_01v8",  7.2,    2,     1, 2),
+    "xnlb":   ("nfet_01v8",  3,      1,     1, 1),
+    "xmt1":   ("nfet_01v8",  40,     2,     4, 2),
+    "xmt2":   ("nfet_01v8",  40,     2,     4, 2),
+    "xmt3":   ("nfet_01v8",  40,     2,     4, 2),
+    "xmt4":   ("nfet_01v8",  40,     2,     4, 2),
+    "xm1":    ("nfet_01v8",  24,     0.5,   2, 2),
+    "xm2":    ("nfet_01v8",  24,     0.5,   2, 2),
+    "xm3":    ("nfet_01v8",  24,     0.5,   2, 2),
+    "xm4":    ("nfet_01v8",  24,     0.5,   2, 2),
+    "xpfd":   ("pfet_01v8",  20,     1,     2, 2),
+    "xpfo":   ("pfet_01v8",  20,     1,     2, 2),
+    "xpcd":   ("pfet_01v8",  5,      0.5,   2, 1),
+    "xpco":   ("pfet_01v8",  5,      0.5,   2, 1),
+    "xnmd":   ("nfet_01v8",  1.28,   1,     2, 1),
+    "xnmo":   ("nfet_01v8",  1.28,   1,     2, 1),
+    "xn8":    ("nfet_01v8",  8,      1,     2, 1),
+    "xn9":    ("nfet_01v8",  8,      1,     2, 1),
+    "xnl8":   ("nfet_01v8",  64,     1,     4, 2),
+    "xnl9":   ("nfet_01v8",  64,     1,     4, 2),
+    "xnc8":   ("nfet_01v8",  8,      0.5,   2, 1),
+    "xnc9":   ("nfet_01v8",  8,      0.5,   2, 1),
+    "xppx":   ("pfet_01v8",  90,     2,     2, 2),
+    "xppz":   ("pfet_01v8",  90,     2,     2, 2),
 }
 
-# res_high_po: kit width, body length of one strip, strips in series
+# res_high_po: kit width, body length of one strip, strips in series. The
+# strips are those of the schematic, since the extracted netlist carries a
+# head resistance for every strip.
 DDCC_RESISTORS = {
-    "xrsa":   ("0p35",  189,      1),
-    "xrsb":   ("0p35",  189,      1),
-    "xrpx":   ("1p41",  10.94,    1),
-    "xrpz":   ("1p41",  10.94,    1),
-    "xrfd":   ("1p41",  20.315,   1),
-    "xrfo":   ("1p41",  20.315,   1),
-    "xrmd":   ("1p41",  24.42,    1),
-    "xrmo":   ("1p41",  24.42,    1),
-    "xrpb":   ("1p41",  140.635,  1),
-    "xrpc":   ("1p41",  140.635,  1),
-    "xrpl":   ("1p41",  140.635,  1),
-    "xrpcb":  ("0p35",  160,      1),
-    "xrcb":   ("0p35",  215,      1),
-    "xrz":    ("0p69",  32,       1),
+    "xrpb":   ("1p41",  140.6,   1),
+    "xrpc":   ("1p41",  140.6,   1),
+    "xrpl":   ("1p41",  140.6,   1),
+    "xrpcb":  ("0p35",  160,     1),
+    "xrcb":   ("0p35",  215,     1),
+    "xrsa":   ("0p35",  189,     1),
+    "xrsb":   ("0p35",  189,     1),
+    "xrfd":   ("2p85",  42.3,    1),
+    "xrfo":   ("2p85",  42.3,    1),
+    "xrmd":   ("1p41",  24.4,    1),
+    "xrmo":   ("1p41",  24.4,    1),
+    "xrpx":   ("2p85",  23.3,    1),
+    "xrpz":   ("2p85",  23.3,    1),
 }
 
 # cap_mim_m3_1: width and length
-DDCC_CAPACITORS = {
+DDCC_CAPACITORS = {}
+
+# ddcc_highpass adds its compensation
+HIGHPASS_RESISTORS = {
+    **DDCC_RESISTORS,
+    "xrz":    ("0p69",  32,      1),
+}
+HIGHPASS_CAPACITORS = {
     "xcc":    (11, 11),
 }
 
 # R1 and R2 in A B B A order, R3 beside them, all of one 5 kOhm strip
 CORE_RESISTORS = {
-    "xr1":    ("1p41",  20.5,     2),
-    "xr2":    ("1p41",  20.5,     2),
-    "xr3":    ("1p41",  20.5,     8),
+    "xr1":    ("1p41",  20.5,    2),
+    "xr2":    ("1p41",  20.5,    2),
+    "xr3":    ("1p41",  20.5,    8),
 }
 
 # --------------------------------------------------------------------------
-# Nets of the DDCC+ devices (drain gate source body, or the two ends)
+# Nets of the DDCC+ devices (drain gate source body, the two ends, or the
+# top and bottom plates)
 # --------------------------------------------------------------------------
 DDCC_NETS = {
-    "xmb":    ("ibias", "ibias", "vss", "vss"),
-    "xmsb":   ("pbias", "ibias", "vss", "vss"),
-    "xmspc":  ("pcas", "ibias", "vss", "vss"),
-    "xmt1":   ("pair_a1", "ibias", "vss", "vss"),
-    "xmt2":   ("pair_a2", "ibias", "vss", "vss"),
-    "xmt3":   ("pair_b1", "ibias", "vss", "vss"),
-    "xmt4":   ("pair_b2", "ibias", "vss", "vss"),
-    "xm1":    ("fold_out", "y1", "pair_a1", "pair_a1"),
-    "xm2":    ("fold_diode", "y2", "pair_a2", "pair_a2"),
-    "xm3":    ("fold_out", "y3", "pair_b1", "pair_b1"),
-    "xm4":    ("fold_diode", "x", "pair_b2", "pair_b2"),
-    "xnmd":   ("mirror", "mirror", "md_deg", "vss"),
-    "xnmo":   ("drive", "mirror", "mo_deg", "vss"),
-    "xn8":    ("x_cas", "drive", "x_lim", "vss"),
-    "xn9":    ("z_cas", "drive", "z_lim", "vss"),
-    "xnl8":   ("x_lim", "limit", "vss", "vss"),
-    "xnl9":   ("z_lim", "limit", "vss", "vss"),
-    "xnc8":   ("x", "ncas", "x_cas", "vss"),
-    "xnc9":   ("z", "ncas", "z_cas", "vss"),
-    "xnlb":   ("limit", "limit", "vss", "vss"),
-    "xncb":   ("ncas", "ncas", "nc_src", "vss"),
-    "xppx":   ("x", "pbias", "x_load", "vdd"),
-    "xppz":   ("z", "pbias", "z_load", "vdd"),
-    "xppb":   ("pbias", "pbias", "pb_deg", "vdd"),
-    "xppc":   ("ncas", "pbias", "nc_deg", "vdd"),
-    "xppl":   ("limit", "pbias", "pl_deg", "vdd"),
-    "xpfd":   ("fold_diode", "pbias", "fd_deg", "vdd"),
-    "xpfo":   ("fold_out", "pbias", "fo_deg", "vdd"),
-    "xpcd":   ("mirror", "pcas", "fold_diode", "vdd"),
-    "xpco":   ("drive", "pcas", "fold_out", "vdd"),
-    "xppcb":  ("pcas", "pcas", "pc_deg", "vdd"),
-    "xrsa":   ("pair_a1", "pair_a2"),
-    "xrsb":   ("pair_b1", "pair_b2"),
-    "xrpx":   ("vdd", "x_load"),
-    "xrpz":   ("vdd", "z_load"),
-    "xrfd":   ("vdd", "fd_deg"),
-    "xrfo":   ("vdd", "fo_deg"),
-    "xrmd":   ("md_deg", "vss"),
-    "xrmo":   ("mo_deg", "vss"),
-    "xrpb":   ("vdd", "pb_deg"),
-    "xrpc":   ("vdd", "nc_deg"),
-    "xrpl":   ("vdd", "pl_deg"),
-    "xrpcb":  ("vdd", "pc_deg"),
-    "xrcb":   ("nc_src", "vss"),
-    "xrz":    ("drive", "comp"),
-    "xcc":    ("comp", "vss"),
+    "xmb":    ("ibias",       "ibias",   "vss",         "vss"),
+    "xmsb":   ("pbias",       "ibias",   "vss",         "vss"),
+    "xmspc":  ("pcas",        "ibias",   "vss",         "vss"),
+    "xppb":   ("pbias",       "pbias",   "pb_deg",      "vdd"),
+    "xppcb":  ("pcas",        "pcas",    "pc_deg",      "vdd"),
+    "xppc":   ("ncas",        "pbias",   "nc_deg",      "vdd"),
+    "xncb":   ("ncas",        "ncas",    "nc_src",      "vss"),
+    "xppl":   ("limit",       "pbias",   "pl_deg",      "vdd"),
+    "xnlb":   ("limit",       "limit",   "vss",         "vss"),
+    "xmt1":   ("pair_a1",     "ibias",   "vss",         "vss"),
+    "xmt2":   ("pair_a2",     "ibias",   "vss",         "vss"),
+    "xmt3":   ("pair_b1",     "ibias",   "vss",         "vss"),
+    "xmt4":   ("pair_b2",     "ibias",   "vss",         "vss"),
+    "xm1":    ("fold_out",    "y1",      "pair_a1",     "pair_a1"),
+    "xm2":    ("fold_diode",  "y2",      "pair_a2",     "pair_a2"),
+    "xm3":    ("fold_out",    "y3",      "pair_b1",     "pair_b1"),
+    "xm4":    ("fold_diode",  "x",       "pair_b2",     "pair_b2"),
+    "xpfd":   ("fold_diode",  "pbias",   "fd_deg",      "vdd"),
+    "xpfo":   ("fold_out",    "pbias",   "fo_deg",      "vdd"),
+    "xpcd":   ("mirror",      "pcas",    "fold_diode",  "vdd"),
+    "xpco":   ("drive",       "pcas",    "fold_out",    "vdd"),
+    "xnmd":   ("mirror",      "mirror",  "md_deg",      "vss"),
+    "xnmo":   ("drive",       "mirror",  "mo_deg",      "vss"),
+    "xn8":    ("x_cas",       "drive",   "x_lim",       "vss"),
+    "xn9":    ("z_cas",       "drive",   "z_lim",       "vss"),
+    "xnl8":   ("x_lim",       "limit",   "vss",         "vss"),
+    "xnl9":   ("z_lim",       "limit",   "vss",         "vss"),
+    "xnc8":   ("x",           "ncas",    "x_cas",       "vss"),
+    "xnc9":   ("z",           "ncas",    "z_cas",       "vss"),
+    "xppx":   ("x",           "pbias",   "x_load",      "vdd"),
+    "xppz":   ("z",           "pbias",   "z_load",      "vdd"),
+    "xrpb":   ("vdd",         "pb_deg"),
+    "xrpcb":  ("vdd",         "pc_deg"),
+    "xrpc":   ("vdd",         "nc_deg"),
+    "xrcb":   ("nc_src",      "vss"),
+    "xrpl":   ("vdd",         "pl_deg"),
+    "xrsa":   ("pair_a1",     "pair_a2"),
+    "xrsb":   ("pair_b1",     "pair_b2"),
+    "xrfd":   ("vdd",         "fd_deg"),
+    "xrfo":   ("vdd",         "fo_deg"),
+    "xrmd":   ("md_deg",      "vss"),
+    "xrmo":   ("mo_deg",      "vss"),
+    "xrpx":   ("vdd",         "x_load"),
+    "xrpz":   ("vdd",         "z_load"),
+}
+
+HIGHPASS_NETS = {
+    **DDCC_NETS,
+    "xrz":    ("drive",       "comp"),
+    "xcc":    ("comp",        "vss"),
 }
 
 DDCC_PORTS = ["y1", "y2", "y3", "x", "z", "ibias", "vdd", "vss"]
@@ -149,11 +162,16 @@ CORE_DDCC = [
     ("xddcc2", "ddcc",          ["bp", "vin", "bp", "allpass", "lp", "ibias2", "vdd", "vss"]),
     ("xddcc3", "ddcc_highpass", ["notch", "lp", "vcm", "highpass", "bp", "ibias3", "vdd", "vss"]),
 ]
-# Lower tier left to right, each with its spine towards the resistor row,
-# then the upper tier, flipped so its ports face down onto the core tracks
-# with DDCC2's spine over the resistor row.
-CORE_FLOORPLAN = [("xddcc1", "lower"), ("xres", "lower"), ("xddcc3", "lower mirrored"), ("xddcc2", "upper")]
-CORE_PORTS = ["highpass", "notch", "allpass", "vin", "vcm", "lp", "bp", "ibias1", "ibias2", "ibias3", "vdd", "vss"]
+# DDCC1 and DDCC3 side by side with their spines together, the resistors
+# above the gap between them, and DDCC2 above DDCC1 with its spine next to
+# the resistors.
+CORE_FLOORPLAN = [("xddcc1", "lower"), ("xddcc3", "lower mirrored"), ("xres", "upper centre"), ("xddcc2", "upper left")]
+# Core tracks from the lower tier up. A supply or bias track lies between
+# every two signal tracks, so that they do not couple.
+CORE_PORTS = ["highpass", "vss", "notch", "vdd", "allpass", "vcm", "lp", "ibias1", "bp", "ibias2", "vin", "ibias3"]
+
+# Nets nearest the devices in every channel, so their stubs are the shortest
+QUIET_NETS = ["x", "y1", "y2", "y3", "pair_a1", "pair_a2", "pair_b1", "pair_b2", "fold_out", "fold_diode"]
 
 # Trunk order at a block's spine, from the rows outwards. Nets not listed follow.
 SPINE_ORDER = ["x", "z", "drive", "fold_out", "fold_diode", "pair_a1", "pair_a2", "pair_b1", "pair_b2",
@@ -183,6 +201,7 @@ LABEL  = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 # Wiring rules, in nm
 # --------------------------------------------------------------------------
 STUB         = 230      # met1, as the generators' strips
+JUMPER       = 500      # met1 between two resistor heads
 PAD1         = 320      # met1 and met2 around a via1
 PAD2         = 370      # met2 around a via2
 PAD3         = 400      # met3 around a via2
@@ -192,15 +211,17 @@ TRACK        = 320      # met2
 TRACK_PITCH  = 700
 TRUNK        = 400      # met3
 TRUNK_PITCH  = 2000
+TRUNK_GAP    = 1500     # met3 end to end in one column
 CHANNEL_GAP  = 800      # ring edge to the first track
 CELL_GAP     = 1800     # between rings not shared, keeps n-wells 1.27 um apart
 ROW_GAP      = 1500
 WELL_MARGIN  = 2500     # ring edge to the outside of the n-well ring
+CAP_MARGIN   = 1000     # keeps the via stacks 1.34 um from the MIM's bottom plate
 DNW_GAP      = 6600     # deep n-well spacing is 6.3 um
 WELL_GAP     = 500      # guard ring to n-well
 WELL_STRIP   = 1430     # n-well between two p-wells, as wide as the ring
 BLOCK_GAP    = 5000
-CORE_TRACK_PITCH = 2000
+CORE_TRACK_PITCH = 1400
 
 
 def um(value):
@@ -233,6 +254,12 @@ def via3(cell, x, y):
     centred(cell, MET3, x, y, PAD3_STACK)
     centred(cell, VIA3, x, y, 200)
     centred(cell, MET4, x, y, PAD4)
+
+
+def stub(cell, x, y, track_y):
+    """A met1 stub from a terminal at y to a via1 on the track at track_y."""
+    centred(cell, MET1, x, (y + track_y) // 2, STUB, abs(track_y - y))
+    via1(cell, x, track_y)
 
 
 def label(cell, spec, x, y, text):
@@ -293,8 +320,10 @@ class Device:
                   if shape.left > self.ring.left + self.ring_width and shape.right < self.ring.right - self.ring_width]
         self.left_side = min((shape for shape in metal if shape not in inside), key=lambda shape: shape.left)
         tall = max(shape.height() for shape in inside)
-        self.strips = sorted((shape for shape in inside if shape.height() == tall and shape.width() < shape.height()),
-                             key=lambda shape: shape.left)
+        strips = [shape for shape in inside if shape.height() == tall]
+        if any(shape.width() < shape.height() for shape in strips):
+            strips = [shape for shape in strips if shape.width() < shape.height()]
+        self.strips = sorted(strips, key=lambda shape: shape.left)
         self.gates = sorted((shape for shape in inside if shape not in self.strips), key=lambda shape: shape.left)
         self.top_pads = [pad for pad in self.strips if pad.center().y > 0]
         self.bottom_pads = [pad for pad in self.strips if pad.center().y < 0]
@@ -401,6 +430,31 @@ class Circuit:
             cells.append(mos(generator, width, length, strips, [gate] * fingers, bulk))
         return cells + [self.dummy(order, bulk)]
 
+    def has(self, device):
+        return device in self.mosfets or device in self.resistors or device in self.capacitors
+
+    def present(self, devices, leave=()):
+        return [device for device in devices if self.has(device) and device not in leave]
+
+    def resistor_groups(self, groups, dummies=True):
+        """A resistor group for each entry that is in the table, a list of names being one group."""
+        groups = [[group] if isinstance(group, str) else group for group in groups]
+        return [(self.resistor_group(self.present(group), dummies), False) for group in groups if self.present(group)]
+
+    def capacitor_cells(self, devices):
+        return [([self.capacitor(device)], False) for device in self.present(devices)]
+
+    def matched(self, order, bulk):
+        """One group of matched devices: a shared guard ring where every body is
+        on the ring's net, else a ring of its own for each."""
+        if all(self.nets[device][3] == bulk for device in order):
+            return self.separate(order, bulk), True
+        return [self.single(device) for device in order], False
+
+    def singles(self, devices):
+        """Devices each in a guard ring of their own, such as PMOS with the body on the source."""
+        return [([self.single(device)], False) for device in devices]
+
     def single(self, device):
         generator, width, length = self.finger(device)
         drain, gate, source, body = self.nets[device]
@@ -417,12 +471,13 @@ class Circuit:
         gates = [source] + [gate] * fingers + [source]
         return mos(generator, width, length, strips, gates, body, isolated=True)
 
-    def resistor_group(self, order, dummies=True):
+    def resistor_group(self, order, dummies=True, flip=False):
         """Strips side by side in one guard ring, a shorted dummy at each end.
 
         A resistor of several strips in series is a meander of neighbours.
         Two of them split the first around the second (A B B A), and an even
-        count brings both ends of each to the top.
+        count brings both ends of each to the top. flip swaps the two ends of
+        every strip.
         """
         sizes = {self.resistors[device] for device in order}
         if len(sizes) != 1:
@@ -433,6 +488,8 @@ class Circuit:
             nodes = [self.nets[device][0]] + [f"{device}_{k}" for k in range(1, count)] + [self.nets[device][1]]
             chains[device] = [(nodes[k], nodes[k + 1]) if k % 2 == 0 else (nodes[k + 1], nodes[k])
                               for k in range(count)]
+            if flip:
+                chains[device] = [(bottom, top) for top, bottom in chains[device]]
         if len(order) == 2 and count % 2 == 0:
             first, second = chains[order[0]], chains[order[1]]
             ends = first[:count // 2] + second + first[count // 2:]
@@ -458,6 +515,22 @@ def resistor_array(size, ends, dummies=True):
     return Cell(name, f"res_high_po_{kind}", params, "vss", tops=tops, bottoms=bottoms)
 
 
+def links(cells, ports):
+    """Nets other than ports that join two neighbouring strips of one resistor array and nothing else.
+
+    They get a met1 jumper between the two heads instead of a track.
+    """
+    count = {}
+    for cell in cells:
+        for net in cell.strips + cell.gates + cell.tops + cell.bottoms + [cell.bulk] + list(cell.plates or []):
+            count[net] = count.get(net, 0) + 1
+        for nets in (cell.tops, cell.bottoms):
+            for first, second in zip(nets, nets[1:]):
+                if first == second:
+                    count[first] = count.get(first, 0) - 2 + 1000
+    return {net for net, total in count.items() if total == 1000 and net not in ports}
+
+
 def centroid(counts):
     """A palindromic order of units, so every device has its centroid in the middle."""
     left = []
@@ -474,64 +547,52 @@ def centroid(counts):
 # --------------------------------------------------------------------------
 # Rows of one DDCC+
 # --------------------------------------------------------------------------
-def ddcc_rows(circuit, highpass=False):
-    """Rows bottom up, each a list of (cells, rings shared) groups.
+def ddcc_rows(c, notch_input=False):
+    """Rows of one DDCC+ bottom up, each a list of (cells, rings shared) groups.
 
-    Rows that share a net sit next to each other where they can: the long
-    resistors under the tails, pair A over the tails, the drive node's rows
-    together, and pair B under the X and Z rows. That keeps the X node short
-    at the cost of longer pair and fold wires.
+    The long resistors stand in the bottom row, with the end on the device's
+    side at the top, and Rs ends on pair_a1 and pair_b1 there. The bias
+    devices follow, then the four tails, which share their source, halved
+    between two interdigitated rows with the bias mirrors, every half a
+    palindrome, so that each tail has its centroid in the middle. The X
+    node's rows (pair B, the X and Z cascodes, the loads) sit at the top
+    next to the ports. Where y1 is the notch node (notch_input), pair A
+    goes above the loads, which keeps the notch trunk short at the cost of
+    longer pair A wires. The notch depth at the fast corner follows the
+    notch node's capacitance closely.
     """
-    c = circuit
-    long_resistors = [
-        (c.resistor_group(["xrsa", "xrsb"]), False),
-        (c.resistor_group(["xrcb"], dummies=False), False),
-        (c.resistor_group(["xrpb", "xrpc", "xrpl"]), False),
-        (c.resistor_group(["xrpcb"], dummies=False), False),
-    ]
-
-    # The four split tails are halved between two rows, every half a
-    # palindrome, so each tail has its centroid in the middle of the pair.
-    # The bias mirrors take the odd units: xmb has three in the lower row.
     tails = ["xmt1", "xmt2", "xmt3", "xmt4"]
     lower = {device: c.units(device) // 2 for device in tails}
     lower["xmb"] = c.units("xmb") - c.units("xmb") // 2
     upper = {device: c.units(device) - lower[device] for device in tails}
     upper.update({"xmb": c.units("xmb") // 2, "xmsb": c.units("xmsb"), "xmspc": c.units("xmspc")})
-
-    drivers = [(c.separate(c.abba("xn8", "xn9"), "vss"), True)]
-    if highpass:
-        drivers += [(c.resistor_group(["xrz"], dummies=False), False), ([c.capacitor("xcc")], False)]
-
-    # DDCC3's y1 is DDCC1's X node, so there pair A joins pair B under the X rows
     pair_a = [([c.isolated(device) for device in c.abba("xm1", "xm2")], False)]
     rows = [
-        long_resistors,
+        [(c.resistor_group(["xrpb", "xrpc", "xrpl"], flip=True), False), (c.resistor_group(["xrpcb"], flip=True), False),
+         (c.resistor_group(["xrcb"]), False), (c.resistor_group(["xrsa", "xrsb"]), False)],
+        [c.matched(["xppb", "xppc", "xppl"], "vdd")] + c.singles(["xppcb", "xncb", "xnlb"]),
         [(c.interdigitated(centroid(lower), "vss"), True)],
         [(c.interdigitated(centroid(upper), "vss"), True)],
     ]
-    if not highpass:
+    if not notch_input:
         rows.append(pair_a)
     rows += [
-        [(c.separate(c.abba("xpfd", "xpfo"), "vdd"), True),
-         (c.resistor_group(["xrfd", "xrfo"]), False)],
-        [(c.separate(c.abba("xpcd", "xpco"), "vdd"), True), ([c.single("xppcb")], False)],
-        [(c.separate(c.abba("xnmd", "xnmo"), "vss"), True),
-         (c.resistor_group(["xrmd", "xrmo"]), False)],
-        drivers,
-        [(c.interdigitated(centroid({"xnl8": c.units("xnl8"), "xnl9": c.units("xnl9")}), "vss"), True),
-         ([c.single("xnlb")], False)],
+        [(c.resistor_group(["xrfd", "xrfo"]), False), c.matched(c.abba("xpfd", "xpfo"), "vdd")],
+        [c.matched(c.abba("xpcd", "xpco"), "vdd")],
+        [(c.resistor_group(["xrmd", "xrmo"]), False), c.matched(c.abba("xnmd", "xnmo"), "vss")],
+        [c.matched(c.abba("xn8", "xn9"), "vss")] + c.resistor_groups(["xrz"], dummies=False) + c.capacitor_cells(["xcc"]),
+        [(c.interdigitated(centroid({"xnl8": c.units("xnl8"), "xnl9": c.units("xnl9")}), "vss"), True)],
     ]
-    if highpass:
-        rows.append(pair_a)
-    rows += [
-        [([c.isolated(device) for device in c.abba("xm3", "xm4")], False)],
-        [(c.separate(c.abba("xnc8", "xnc9"), "vss"), True), ([c.single("xncb")], False)],
-        [(c.separate(c.abba("xppx", "xppz"), "vdd"), True),
-         (c.resistor_group(["xrpx", "xrpz"]), False)],
-        [(c.separate(["xppb", "xppc", "xppl"], "vdd"), True)],
+    rows.append([([c.isolated(device) for device in c.abba("xm3", "xm4")], False)])
+    return rows + output_rows(c) + ([pair_a] if notch_input else [])
+
+
+def output_rows(c):
+    """The X and Z cascodes, then the loads, at the top."""
+    return [
+        [c.matched(c.abba("xnc8", "xnc9"), "vss")],
+        [(c.resistor_group(["xrpx", "xrpz"]), False), c.matched(c.abba("xppx", "xppz"), "vdd")],
     ]
-    return rows
 
 
 def resistor_rows():
@@ -544,9 +605,10 @@ def resistor_rows():
 # --------------------------------------------------------------------------
 class Block:
 
-    def __init__(self, layout, name, devices):
+    def __init__(self, layout, name, devices, ports):
         self.cell = layout.create_cell(name)
         self.devices = devices
+        self.port_names = ports
         self.y = 0
         self.right = 0
         self.taps = []          # (net, x, y) on met2 tracks
@@ -585,16 +647,25 @@ class Block:
 
     def place_row(self, row, offset):
         positions, _ = self.arrange(row)
+        jumpers = links([cell for cell, _, _ in positions], self.port_names)
         lower, upper = [], []
         for cell, _, _ in positions:
-            bottom_nets = cell.strips + cell.bottoms + ([cell.plates[1]] if cell.plates else [])
-            top_nets = cell.gates + cell.tops + ([cell.bulk] if cell.bulk else []) + ([cell.plates[0]] if cell.plates else [])
+            bottom_nets = cell.strips + cell.bottoms + ([cell.bulk] if cell.isolated else [])
+            top_nets = cell.gates + cell.tops + ([cell.bulk] if cell.bulk and not cell.isolated else [])
+            if cell.plates:
+                top_nets.append(cell.plates[0])
+                bottom_nets.append(cell.plates[1])
+            bottom_nets = [net for net in bottom_nets if net not in jumpers]
+            top_nets = [net for net in top_nets if net not in jumpers]
             if cell.isolated:
                 top_nets.append("vdd")
             lower += [net for net in bottom_nets if net not in lower]
             upper += [net for net in top_nets if net not in upper]
+        quiet = lambda net: QUIET_NETS.index(net) if net in QUIET_NETS else len(QUIET_NETS)
+        lower.sort(key=quiet)
+        upper.sort(key=quiet)
 
-        margin = WELL_MARGIN if any(cell.isolated for cell, _, _ in positions) else 0
+        margin = max([WELL_MARGIN if cell.isolated else CAP_MARGIN if cell.plates else 0 for cell, _, _ in positions])
         bottom = self.y + CHANNEL_GAP + TRACK_PITCH * len(lower) + margin
         placed = []
         for cell, device, x in positions:
@@ -611,7 +682,19 @@ class Block:
 
         top = max(y + device.ring.top for _, device, _, y in placed)
         lower_y = {net: bottom - margin - CHANNEL_GAP - TRACK_PITCH * k for k, net in enumerate(lower)}
+
+        # A quiet gate net whose devices are lower than the row runs just
+        # above them, over the taller cells on m2, instead of up long stubs.
+        heights = {}
+        for cell, device, x, y in placed:
+            for net in cell.gates + cell.tops:
+                lift = y + device.ring.top + (WELL_MARGIN if cell.isolated else 0)
+                heights[net] = max(heights.get(net, lift), lift)
+        local = [net for net in upper if net in QUIET_NETS and heights.get(net, top) < top - um(3)]
+        upper = [net for net in upper if net not in local]
         upper_y = {net: top + margin + CHANNEL_GAP + TRACK_PITCH * k for k, net in enumerate(upper)}
+        for k, net in enumerate(local):
+            upper_y[net] = max(heights[net] for net in local) + CHANNEL_GAP + 2 * TRACK_PITCH * k
 
         for cells, _ in row:
             rings = [device.ring.moved(db.Vector(x, y)) for cell, device, x, y in placed if cell in cells and cell.isolated]
@@ -627,32 +710,42 @@ class Block:
                 self.stub(x + strip.center().x, y + strip.bottom, lower_y[net], net)
             for net, pad in zip(cell.gates, device.gates):
                 self.stub(x + pad.center().x, y + pad.top, upper_y[net], net)
-            for net, pad in zip(cell.tops, device.top_pads):
-                self.stub(x + pad.center().x, y + pad.top, upper_y[net], net)
-            for net, pad in zip(cell.bottoms, device.bottom_pads):
-                self.stub(x + pad.center().x, y + pad.bottom, lower_y[net], net)
+            for nets, pads, track_y, side in ((cell.tops, device.top_pads, upper_y, 1),
+                                              (cell.bottoms, device.bottom_pads, lower_y, -1)):
+                for k, (net, pad) in enumerate(zip(nets, pads)):
+                    pad = pad.moved(db.Vector(x, y))
+                    if net not in jumpers:
+                        self.stub(pad.center().x, pad.top if side > 0 else pad.bottom, track_y[net], net)
+                    elif k + 1 < len(nets) and nets[k + 1] == net:
+                        following = pads[k + 1].moved(db.Vector(x, y))
+                        middle = pad.center().y // 10 * 10
+                        box(self.cell, MET1, pad.center().x // 10 * 10, middle - JUMPER // 2,
+                            following.center().x // 10 * 10, middle + JUMPER // 2)
             # one tap for each group of shared guard rings
             group = next(index for index, (cells, _) in enumerate(row) if cell in cells)
             shared = row[group][1] and not cell.isolated
             if not shared or group not in tapped:
                 side = device.left_side
-                self.stub(x + side.center().x, y + side.top, upper_y[cell.bulk], cell.bulk)
+                if cell.isolated:
+                    self.stub(x + side.center().x, y + side.bottom, lower_y[cell.bulk], cell.bulk)
+                else:
+                    self.stub(x + side.center().x, y + side.top, upper_y[cell.bulk], cell.bulk)
                 tapped.add(group)
 
         self.y = top + margin + CHANNEL_GAP + TRACK_PITCH * len(upper) + ROW_GAP
 
     def stub(self, x, y, track_y, net):
-        centred(self.cell, MET1, x, (y + track_y) // 2, STUB, abs(track_y - y))
-        via1(self.cell, x, track_y)
+        stub(self.cell, x, y, track_y)
         self.taps.append((net, x, track_y))
 
     def capacitor(self, device, x, y, top_y, bottom_y, nets):
-        """Top plate up on met4 and the bottom plate's strip down, each to a via3 and via2 stack."""
+        """Each plate on met4 to a via3 and via2 stack on its track."""
         plate = device.top_plate.moved(db.Vector(x, y))
         strip = device.bottom_plate.moved(db.Vector(x, y))
         for shape, track_y, net in ((plate, top_y, nets[0]), (strip, bottom_y, nets[1])):
-            cx = shape.center().x
-            end = shape.top if track_y > shape.top else shape.bottom
+            cx = shape.center().x // 10 * 10
+            # the strap's end lies on the grid and inside the plate
+            end = shape.top // 10 * 10 if track_y > shape.top else -(-shape.bottom // 10) * 10
             centred(self.cell, MET4, cx, (end + track_y) // 2, PAD4, abs(track_y - end))
             via3(self.cell, cx, track_y)
             via2(self.cell, cx, track_y)
@@ -703,11 +796,35 @@ class Block:
             rows_of.setdefault(net, []).append(y)
         local = [net for net, ys in rows_of.items() if len(ys) == 1 and net not in ports]
 
-        # signal nets nearest the rows, so their tracks are the shortest
+        # Signal nets take the columns nearest the rows, so their tracks are
+        # the shortest. Nets whose spans do not overlap share a column, and
+        # two signal ports never run side by side.
         nets = [net for net in rows_of if net not in local]
         nets = sorted(nets, key=lambda net: SPINE_ORDER.index(net) if net in SPINE_ORDER else len(SPINE_ORDER))
+        spans = {net: (min(rows_of[net]), self.y if net in ports else max(rows_of[net])) for net in nets}
+        signal = [net for net in ports if net in QUIET_NETS or net == "z"]
+        columns = []
+        column_of = {}
+
+        def clear(k, net, neighbours):
+            low, high = spans[net]
+            for j in (k - 1, k, k + 1) if neighbours else (k,):
+                for other in columns[j] if 0 <= j < len(columns) else []:
+                    other_low, other_high = spans[other]
+                    if (j == k or other in signal) and not (high + TRUNK_GAP < other_low or low - TRUNK_GAP > other_high):
+                        return False
+            return True
+
+        for net in nets:
+            k = 0
+            while not clear(k, net, net in signal):
+                k += 1
+            while len(columns) <= k:
+                columns.append([])
+            columns[k].append(net)
+            column_of[net] = k
         spine = self.right + um(2)
-        trunk_x = {net: spine + TRUNK_PITCH * k for k, net in enumerate(nets)}
+        trunk_x = {net: spine + TRUNK_PITCH * k for net, k in column_of.items()}
         for (net, y), xs in tracks.items():
             if net in local:
                 box(cell, MET2, min(xs) - PAD1 // 2, y - TRACK // 2, max(xs) + PAD1 // 2, y + TRACK // 2)
@@ -733,11 +850,13 @@ class Block:
 # --------------------------------------------------------------------------
 def block_rows():
     ddcc = Circuit(DDCC_MOSFETS, DDCC_RESISTORS, DDCC_CAPACITORS, DDCC_NETS)
-    return {"ddcc": ddcc_rows(ddcc), "ddcc_highpass": ddcc_rows(ddcc, highpass=True),
+    highpass = Circuit(DDCC_MOSFETS, HIGHPASS_RESISTORS, HIGHPASS_CAPACITORS, HIGHPASS_NETS)
+    return {"ddcc": ddcc_rows(ddcc), "ddcc_highpass": ddcc_rows(highpass, notch_input=True),
             "core_resistors": resistor_rows()}
 
 
-def draw_blocks(names, labels):
+def draw_blocks(names, labels, blocks_of=None):
+    """Generate the devices of every named block, then place and wire those in blocks_of."""
     every = block_rows()
     requests = {}
     for name in names:
@@ -748,61 +867,123 @@ def draw_blocks(names, labels):
     layout = generate(requests)
     devices = {name: Device(layout, name) for name in requests}
     blocks = {}
-    for name in names:
-        block = Block(layout, name, devices)
-        block.place(every[name])
+    for name in blocks_of or names:
         ports = DDCC_PORTS if name.startswith("ddcc") else RESISTOR_PORTS
+        block = Block(layout, name, devices, ports)
+        block.place(every[name])
         block.wire(ports, labels)
         blocks[name] = block
-    return layout, blocks
+    return layout, blocks, devices, every
 
 
-def clear_shift(placed, block, centre):
-    """Smallest shift of an upper block whose port trunks pass clear of the lower tier's."""
-    lower = [(trans * db.Point(px, py)).x for trans, placed_block, _ in placed for px, py in placed_block.ports.values()]
-    upper = [px - block.right + centre for px, _ in block.ports.values()]
-    for step in range(0, 2 * TRUNK_PITCH, 10):
-        for shift in (step, -step):
-            if all(abs(x + shift - other) >= TRUNK + 400 for x in upper for other in lower):
+def clear_shift(placed, trans, block, nets, track_y, signs=(1, -1)):
+    """Smallest shift of an upper block whose port trunks pass clear of the lower tier's.
+
+    A lower trunk ends at its core track and an upper one starts at its own,
+    so the two can share an x where the lower track is the lower one.
+    """
+    upper = [(trans * db.Point(px, py), track_y[nets[port]]) for port, (px, py) in block.ports.items()]
+    floor = min(point.y for point, _ in upper)
+    upper = [(point.x, y) for point, y in upper]
+    lower = [(point.x, track_y[ports[port]]) for placed_trans, placed_block, ports in placed
+             for port, point in ((port, placed_trans * db.Point(*xy)) for port, xy in placed_block.ports.items())
+             if point.y < floor]
+    for step in range(0, 4 * TRUNK_PITCH, 10):
+        for shift in (step * sign for sign in signs):
+            if all(abs(x + shift - other) >= TRUNK + 400 or other_y < y
+                   for x, y in upper for other, other_y in lower):
                 return shift
     sys.exit("no place for the upper tier's port trunks")
 
 
+def draw_resistors(core, devices, row, left, bottom, track_y):
+    """R1 and R2, then R3, flipped above the core tracks, so that every end runs straight down to its track.
+
+    Neighbouring heads of one chain are joined by jumpers, the dummies by
+    jumpers to the guard ring, and the one node that A B B A splits by a
+    short track above the array. Returns the x of every end on each net.
+    """
+    taps = {}
+    x = left
+    for cells, _ in row:
+        cell = cells[0]
+        device = devices[cell.name]
+        dy = bottom + device.ring.top
+        trans = db.Trans(db.Trans.M0, x - device.ring.left, dy)
+        core.insert(db.CellInstArray(device.cell.cell_index(), trans))
+        jumpers = links([cell], track_y)
+        ring = trans * device.ring
+        side = trans * device.left_side
+        far_y = ring.top + CHANNEL_GAP
+        far = {}
+        for nets, pads in ((cell.tops, device.top_pads), (cell.bottoms, device.bottom_pads)):
+            for k, (net, pad) in enumerate(zip(nets, pads)):
+                pad = trans * pad
+                centre = pad.center()
+                if net == cell.bulk and k in (0, len(nets) - 1):
+                    edge = ring.left + device.ring_width // 2 if k == 0 else ring.right - device.ring_width // 2
+                    box(core, MET1, min(edge, centre.x), centre.y // 10 * 10 - JUMPER // 2,
+                        max(edge, centre.x), centre.y // 10 * 10 + JUMPER // 2)
+                elif net in jumpers:
+                    if k + 1 < len(nets) and nets[k + 1] == net:
+                        following = (trans * pads[k + 1]).center()
+                        box(core, MET1, centre.x // 10 * 10, centre.y // 10 * 10 - JUMPER // 2,
+                            following.x // 10 * 10, centre.y // 10 * 10 + JUMPER // 2)
+                elif nets is cell.tops:
+                    stub(core, centre.x, pad.bottom, track_y[net])
+                    taps.setdefault(net, []).append(centre.x)
+                else:
+                    stub(core, centre.x, pad.top, far_y)
+                    far.setdefault(net, []).append(centre.x)
+        for net, xs in far.items():
+            box(core, MET2, min(xs) - PAD1 // 2, far_y - TRACK // 2, max(xs) + PAD1 // 2, far_y + TRACK // 2)
+        stub(core, side.center().x, side.bottom, track_y[cell.bulk])
+        taps.setdefault(cell.bulk, []).append(side.center().x)
+        x = ring.right + CELL_GAP
+    return taps
+
+
 def draw_core():
-    layout, blocks = draw_blocks(["ddcc", "ddcc_highpass", "core_resistors"], labels=False)
+    layout, blocks, devices, every = draw_blocks(["ddcc", "ddcc_highpass", "core_resistors"], labels=False,
+                                                 blocks_of=["ddcc", "ddcc_highpass"])
     core = layout.create_cell("core")
     instances = {name: (block, nets) for name, block, nets in CORE_DDCC}
-    instances["xres"] = ("core_resistors", None)
 
-    # The lower tier's tops are aligned under the core tracks. DDCC1's and
-    # DDCC3's spines face the resistor row between them, which keeps notch,
-    # highpass and vcm short.
+    # The lower tier's tops are aligned under the core tracks, and the upper
+    # tier is flipped so that its ports face down onto them.
     top = max(blocks[instances[name][0]].y for name, tier in CORE_FLOORPLAN if tier.startswith("lower"))
     upper = top + 2 * CHANNEL_GAP + CORE_TRACK_PITCH * len(CORE_PORTS)
+    track_y = {net: top + CHANNEL_GAP + CORE_TRACK_PITCH * k for k, net in enumerate(CORE_PORTS)}
     placed = []
+    spans = {}
     x = 0
+    centre = None
     for name, tier in CORE_FLOORPLAN:
+        if tier == "upper centre":
+            resistors = draw_resistors(core, devices, every["core_resistors"][0], centre // 10 * 10,
+                                       upper, track_y)
+            for net, xs in resistors.items():
+                spans.setdefault(net, []).extend(xs)
+            continue
         block_name, nets = instances[name]
         block = blocks[block_name]
         bbox = block.cell.bbox()
-        if tier == "lower mirrored":
-            trans = db.Trans(db.Trans.M90, x + bbox.right, top - block.y)
-        elif tier == "lower":
+        ports = dict(zip(DDCC_PORTS, nets))
+        if tier == "lower":
             trans = db.Trans(x - bbox.left, top - block.y)
-        else:
-            resistors = next(trans for trans, placed_block, _ in placed if placed_block is blocks["core_resistors"])
-            centre = (resistors * blocks["core_resistors"].cell.bbox()).center().x // 10 * 10
-            trans = db.Trans(db.Trans.M0, centre - block.right + clear_shift(placed, block, centre), upper + block.y)
-        core.insert(db.CellInstArray(block.cell.cell_index(), trans))
-        ports = dict(zip(DDCC_PORTS, nets)) if nets else {net: net for net in block.ports}
-        placed.append((trans, block, ports))
-        if tier.startswith("lower"):
             x += bbox.width() + BLOCK_GAP
+            centre = x - BLOCK_GAP // 2
+        elif tier == "lower mirrored":
+            trans = db.Trans(db.Trans.M90, x + bbox.right, top - block.y)
+            x += bbox.width() + BLOCK_GAP
+        else:
+            right = centre // 10 * 10 - BLOCK_GAP
+            trans = db.Trans(db.Trans.M0, right - bbox.right, upper + block.y)
+            trans = db.Trans(clear_shift(placed, trans, block, ports, track_y, signs=(-1,)), 0) * trans
+        core.insert(db.CellInstArray(block.cell.cell_index(), trans))
+        placed.append((trans, block, ports))
 
     # port trunks run to the core tracks
-    base = top + CHANNEL_GAP
-    track_y = {net: base + CORE_TRACK_PITCH * k for k, net in enumerate(CORE_PORTS)}
-    spans = {}
     for trans, block, ports in placed:
         for port, (px, py) in block.ports.items():
             net = ports[port]
@@ -823,7 +1004,7 @@ def main():
     if len(sys.argv) > 1:
         # one block alone, labelled, for a check of its own
         name = sys.argv[1]
-        layout, blocks = draw_blocks([name], labels=True)
+        layout, _, _, _ = draw_blocks([name], labels=True)
         layout.write(str(OUT / f"{name}.gds"))
         return
     layout, core = draw_core()
