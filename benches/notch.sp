@@ -52,10 +52,10 @@ ccmp      cmp       0  10f
 * Gmin stepping can land on a clipped solution with a filter node near a
 * rail. The AC run keeps its own operating point (keepopinfo). When a
 * filter node lies more than 0.25 V from vcm there, the run is repeated
-* with Newton iteration from the nodesets and no gmin stepping, which with
-* source stepping as its fallback reaches the state that a power-up
-* through the hold reaches. The operating point of the last run goes to
-* op.txt for the post script.
+* with Newton iteration from the nodesets and no gmin stepping, with source
+* stepping as its fallback, and then once more with neither, which leaves
+* ngspice its transient operating point. The operating point of the last
+* run goes to op.txt for the post script.
 set wr_singlescale
 set wr_vecnames
 option keepopinfo
@@ -70,6 +70,15 @@ if clipped
   ac dec 3000 200k 5meg
   wrdata notch.txt v(notch) v(vin) v(vcm)
   setplot previous
+  let clipped = (abs(v(lowpass) - v(vcm)) gt 0.25) or (abs(v(bandpass) - v(vcm)) gt 0.25)
+  + or (abs(v(notch) - v(vcm)) gt 0.25) or (abs(v(allpass) - v(vcm)) gt 0.25)
+  + or (abs(v(highpass) - v(vcm)) gt 0.25)
+  if clipped
+    option srcsteps=0
+    ac dec 3000 200k 5meg
+    wrdata notch.txt v(notch) v(vin) v(vcm)
+    setplot previous
+  end
 end
 print v(lowpass) v(bandpass) v(notch) v(allpass) v(highpass) v(vcm) > op.txt
 .endc

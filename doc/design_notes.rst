@@ -228,6 +228,21 @@ run S5, given in the README.
    script checks. With a check on band-pass alone, 9 of 50 notch samples
    had low-pass 0.95 V below vcm while the bias was being changed.
 
+2.10 Latched operating points in three notch samples (open)
+   With the beta-multiplier bias, the notch bench's AC operating point
+   lands on a latched solution (DDCC1's drive node at 0.06 V, DDCC2's at
+   VDD, band-pass 1.04 V below vcm) in samples 3, 15 and 31 of 50. A retry
+   without gmin stepping, one without source stepping as well (which
+   leaves ngspice its transient operating point), and nodesets on the
+   three drive nodes reached it in two or three samples still. The
+   power-up transient of the offset bench settles to the proper state in
+   the same samples (band-pass offset -2.2 mV in sample 3), so the latch
+   is a solution of the DC equations that power-up does not reach. An AC
+   run after a power-up transient does not help, because the AC analysis
+   finds its own operating point again, and with noopac it linearises at
+   a wrong point. The row stays listed until the bench can start its AC
+   operating point from the powered-up state.
+
 3. Bias and comparator
 ----------------------
 
