@@ -36,54 +36,75 @@ C2 return to vss. Then f0 = 1/(4·pi·R·C) and Q = 2 with C1 = C2 = C.
 
 ## 2. Results
 
-Each figure below comes from the run named in its row. All are simulations
-of the schematic transistor netlists, since no layout has been drawn yet.
-Run S5 is `signoff run signoff/aldquad.toml` of 2026-12-24 on commit 4bf9b10,
-and the per-corner figures of the own benches come from its logs.
+Each figure below comes from the run named in its row. Run S6 is `.ci/run`
+in a fresh clone of commit 65de131 of 2026-12-25 (empty HOME, CI=true),
+which ran `signoff run` on signoff/aldquad.toml and signoff/core.toml, and
+the per-corner figures of the own benches come from its logs. Run B1 is
+`signoff sim signoff/aldquad.toml BENCH --corner C` of the same day on the
+cells of that commit. The whole-IP figures are simulations of the schematic
+transistor netlists. The core is drawn, and its own row is simulated on the
+extracted layout. The whole-IP benches do not use the extracted core yet,
+for the reason that doc/design_notes.rst gives in section 6.13.
 
 Table 1 gives the rows of the specification and the project's main rows.
 
-| Row | Limit | tt | slow | fast | Run | Status |
-|---|---|---|---|---|---|---|
-| f0 after calibration (MHz) | 0.95 to 1.05 | 1.013 | 0.999 | 1.018 | S5 | met |
-| calibration done after reset release (us) | at most 60 | 49.7 | 49.7 | 49.7 | S5 | met |
-| final code (AC search gives) | within 2 | 24 (24) | 9 (8) | 47 (48) | S5 | met |
-| band-pass Q at the final code | 1.7 to 2.3 | 2.04 | 1.97 | 2.10 | S5 | met |
-| gain error of the five outputs (dB) | at most 1 | 0.28 | 0.70 | 0.88 | S5 | met |
-| notch depth, worst of 50 mismatch samples (dB) | at least 20 | 23.8 | | | S5 | met |
-| decision phase error, 3 sigma of 50 samples (rad) | within 0.1 | 0.536 | | | S5 | not met, pending |
-| band-pass THD, 200 mVpp at f0 (%) | at most 1 | | 0.235 | | S5 | met |
-| supply current (uA) | at most 400 | 343 | | | S5 | met |
-| X loop phase margin, worst of four (deg) | at least 60 | 78.0 | 62.2 | 75.7 | S5 | met |
-| bias current after 1 us and 100 us ramps (uA) | at least 1 | 4.92 | 4.85 | 5.17 | S5 | met |
-| bias settling from 90 % supply (us) | at most 20 | 2.2 | 3.6 | 1.6 | S5 | met |
-| overload recovery | 0.95 to 1.05 | 1.000 | 1.000 | 1.77 | S5 | not met at fast, pending |
-| model f0 against transistors (%) | at most 3 | | | | | not built yet |
-| SAR bench failures, unknown outputs | 0, 0 | 0, 0 | | | S5 | met |
-| SAR flow violations and slack | 0, at least 0 | | | | | not built yet |
+| Row | Limit | tt | slow | fast | Netlist | Run | Status |
+|---|---|---|---|---|---|---|---|
+| f0 after calibration (MHz) | 0.95 to 1.05 | 1.012 | 1.012 | 1.012 | schematic | S6 | met |
+| calibration done after reset release (us) | at most 60 | 49.7 | 49.7 | 49.7 | schematic | S6 | met |
+| final code (AC search gives) | within 2 | 24 (24) | 8 (8) | 48 (49) | schematic | S6 | met |
+| band-pass Q at the final code | 1.7 to 2.3 | 2.02 | 1.98 | 2.05 | schematic | S6 | met |
+| gain error of the five outputs (dB) | at most 1 | 0.29 | 0.61 | 0.47 | schematic | S6 | met |
+| notch depth, worst of 50 mismatch samples (dB) | at least 20 | 25.1 (47 samples) | | | schematic | S6 | 3 samples not measured, pending |
+| decision phase error, 3 sigma of 50 samples (rad) | within 0.1 | 0.51 | | | schematic | S6 | not met, pending |
+| band-pass THD, 200 mVpp at f0 (%) | at most 1 | | 0.19 | | schematic | S6 | met |
+| supply current (uA) | at most 400 | 354 | | | schematic | S6 | met |
+| X loop phase margin, worst of five (deg) | at least 60 | 77.8 | 67.1 | 73.1 | schematic | S6 | met |
+| bias reference current after 1 us and 100 us ramps (uA) | at least 1 | 2.64 | 1.85 | 3.65 | schematic | S6 | met |
+| bias settling from 90 % supply (us) | at most 20 | 0.41 | 0.62 | 0.29 | schematic | S6 | met |
+| overload recovery | 0.95 to 1.05 | 1.001 | 1.000 | 0.995 | schematic | S6 | met |
+| core notch depth, core alone (dB) | at least 20 | 45.0 | 26.5 | 24.8 | extracted | S6 | met |
+| core DRC errors, LVS | 0, match | 0, match | | | layout | S6 | met |
+| model f0 against transistors (%) | at most 3 | | | | | | not built yet |
+| SAR bench failures, unknown outputs | 0, 0 | 0, 0 | | | logic | S6 | met |
+| SAR flow violations and slack | 0, at least 0 | | | | | | not built yet |
+
+The decision phase error is set by the band-pass offset, 30.8 mV sigma with
+a mean of 10.9 mV over the 50 samples of S6, while the comparator gives
+2.7 mV sigma. The notch depth is not measured in 3 of the 50 samples,
+because the AC operating point of those samples lands on a latched solution
+of the DC equations that the power-up transient does not reach.
 
 Table 2 gives the figures of the project's own block benches.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| DDCC+ X error, ddcc_highpass at +/-0.46 V, 40 kOhm (%) | 0.84 to 1.19 | 0.98 to 4.80 | 0.84 to 1.22 | S5, ddcc_range |
-| DDCC+ X error, ddcc at +/-0.2 V, 10 kOhm (%) | 3.40 to 3.62 | 2.75 to 2.88 | 5.00 to 5.04 | S5, ddcc_range |
-| DDCC+ DC loop gain, 40 kOhm (dB) | 33.4 | 36.1 | 31.2 | S5, ddcc_range |
-| X compression at 0.46 V peak, 1 MHz (%) | -0.04 | -0.09 | 0.03 | S5, ddcc_range |
-| Iz/Ix at 1 MHz, ddcc and ddcc_highpass | 1.0028, 1.0112 | 1.0028, 1.0115 | 1.0027, 1.0108 | S5, ddcc_transfer |
-| Iz/Ix phase at 1 MHz, ddcc and ddcc_highpass (deg) | 0.22, 0.88 | 0.25, 1.00 | 0.19, 0.75 | S5, ddcc_transfer |
-| Z output resistance over VCM +/-0.2 V (MOhm) | 1.85 | 1.67 | 1.91 | S5, ddcc_transfer |
-| Z output resistance over VCM +/-0.46 V (MOhm) | 0.017 | 0.008 | 0.048 | S5, ddcc_transfer |
-| X node capacitance Cx (fF) | 62.3 | 64.8 | 59.4 | S5, ddcc_transfer |
-| X follower crossover, ddcc1, ddcc3, buffer (MHz) | 44.6, 44.2, 36.1 | 73.6, 69.1, 51.1 | 35.5, 37.4, 30.3 | S5, xloop |
-| X follower lag at 1 MHz, ddcc1, ddcc3, buffer (deg) | 1.26, 0.51, 1.76 | 1.00, 0.19, 1.52 | 1.46, 0.71, 1.94 | S5, xloop |
-| trim capacitance at codes 0, 1, 32, 63 (pF) | 5.37, 5.47, 8.43, 11.40 | 6.13, 6.24, 9.65, 13.05 | 4.67, 4.75, 7.31, 9.87 | S5, trim |
-| trim f0 step, largest and smallest (%) | 1.78, 0.85 | 1.79, 0.85 | 1.77, 0.84 | S5, trim |
-| comparator delay at 10 mV (ns) | 1.59 | 2.14 | 1.34 | S5, comparator |
+| DDCC+ X error, worst pair, ddcc_highpass at +/-0.46 V (%) | 1.17 | 1.05 | 1.14 | S6, ddcc_range |
+| DDCC+ X error, worst pair, ddcc at +/-0.2 V (%) | 3.54 | 3.83 | 3.99 | S6, ddcc_range |
+| DDCC+ DC loop gain, 40 kOhm (dB) | 33.5 | 35.9 | 31.4 | S6, ddcc_range |
+| Iz/Ix at 1 MHz, ddcc and ddcc_highpass | 1.0028, 1.0114 | 1.0027, 1.0109 | 1.0029, 1.0119 | S6, ddcc_transfer |
+| Iz/Ix phase at 1 MHz, ddcc and ddcc_highpass (deg) | 0.22, 0.88 | 0.26, 1.01 | 0.19, 0.74 | S6, ddcc_transfer |
+| Z output resistance over VCM +/-0.2 V (MOhm) | 1.81 | 1.87 | 1.67 | S6, ddcc_transfer |
+| X node capacitance Cx (fF) | 62.3 | 64.8 | 59.3 | S6, ddcc_transfer |
+| X follower crossover, ddcc1, ddcc3, buffer, buffer in the IP (MHz) | 45.5, 43.3, 36.7, 10.2 | 63.2, 54.7, 45.0, 10.8 | 40.0, 41.4, 33.8, 10.2 | S6, xloop |
+| X follower lag at 1 MHz, ddcc1, ddcc3, buffer (deg) | 1.23, 0.41, 1.74 | 1.08, 0.22, 1.63 | 1.29, 0.50, 1.76 | S6, xloop |
+| bias output current (uA), and times R against tt | 5.01, 1.002 | 4.47, 0.982 | 5.82, 1.033 | S6, startup |
+| trim capacitance at codes 0, 1, 32, 63 (pF) | 5.37, 5.47, 8.43, 11.40 | 6.13, 6.24, 9.65, 13.05 | 4.67, 4.75, 7.31, 9.87 | S6, trim |
+| trim f0 step, largest and smallest (%) | 1.78, 0.85 | 1.79, 0.85 | 1.77, 0.84 | S6, trim |
+| comparator delay at 10 mV (ns) | 1.59 | 2.14 | 1.34 | S6, comparator |
+| lowest all-pass and notch during calibration (V) | 1.00, 0.93 | 0.87, 0.80 | 1.12, 1.04 | S6, cal |
+| kickback residual before the next strobe (mV) | -2.8 | -1.2 | | B1, kickback |
+| ddcc offset, one-sigma sum of the device groups (mV) | 22.5 | | | B1, offset_share |
 
-The X error of the 10 kOhm ddcc and the Iz/Ix magnitude of ddcc_highpass
-miss the project's own limits of 2 % and 1 %, and stand in
-`signoff/pending` with their causes.
+The X error of the 10 kOhm ddcc, the Iz/Ix magnitude of ddcc_highpass and
+the Z output resistance at the low-R crossings miss the project's own
+limits, and stand in `signoff/pending` with their causes. The crossing
+corners are recorded in doc/design_notes.rst, section 7.
+
+The core layout (doc/core_layout.png) is 227.6 x 1359.5 um (0.31 mm2 in
+S6). R1 and R2 are two 5 kOhm units each in one common-centroid row with a
+dummy at each end, R3 is eight units beside them, and the input devices sit
+in isolated p-wells inside a deep n-well.
 
 The full table of every row, with its status, is printed by `signoff run`.
 Rows that are not met yet, and parts not built yet, are listed with their
@@ -111,7 +132,9 @@ configuration in `signoff/`:
     make test
 
 `.ci/run` installs what it needs, builds everything from source and calls
-`make test`.
+`make test`. `make layout` writes the core's GDS to build/gds, and
+`make crossings` runs each block's shortest bench at four crossing corners
+outside CI (build/crossings/summary.txt).
 
 ## 4. Ports
 
@@ -145,5 +168,6 @@ strobe periods, and done rises 49.5 us after release with the code frozen.
 | benches | ngspice testbenches and the calibration bench script |
 | aldquad | measurement code: f0 and Q fit, gain error, notch depth, THD, supply current |
 | tests | measurement tests, and planted faults in tests/faults |
-| signoff | sign-off configuration, locked limits and the list of open items |
+| layout | klayout.db script of the core and the Tcl that draws its devices with Magic |
+| signoff | sign-off configurations (aldquad of kind models, core of kind analog), locked limits and the list of open items |
 | doc | design review and design notes |
