@@ -82,8 +82,9 @@ test: rtl layout $(VENV)/ready
 # ------------------------------------------------------------
 
 # Each block's shortest bench, and the calibration for the code margin, at
-# the corners of benches/crossings.toml. A run that fails is recorded in its
-# file and the others go on. The summary is build/crossings/summary.txt.
+# the corners of benches/crossings.toml. signoff sim exits non-zero when a
+# row misses or a run fails; that is recorded in the run's file and the
+# others go on. The summary is build/crossings/summary.txt.
 CROSSING_CORNERS := cold_low_rc hot_high_rc fast_high_rc slow_low_rc
 CROSSING_BENCHES := xloop ddcc_range ddcc_transfer startup trim comparator cal
 CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(bench).$(corner).txt))
@@ -96,5 +97,5 @@ crossings: rtl $(VENV)/ready
 $(BUILD)/crossings/%.txt:
 	mkdir -p $(BUILD)/crossings
 	signoff sim benches/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
-	    --out $(BUILD)/crossings/$* > $@.log 2>&1 || echo "run failed, exit $$?" >> $@.log
-	grep -E "^[a-z_]+ [a-z_]+: |^row |run failed|rror" $@.log > $@ || echo "$* printed no figure" > $@
+	    --out $(BUILD)/crossings/$* > $@.log 2>&1 || echo "signoff sim exited with $$?" >> $@.log
+	grep -E "^[a-z_]+ [a-z_]+: |^row |exited with|rror" $@.log > $@ || echo "$* printed no figure" > $@
