@@ -6,9 +6,10 @@ Design notes
 ============
 
 Each failure met during the design is kept here with its cause and its fix.
-The figures come from the block and sign-off runs of 2026-12-24 that showed
-each failure or checked its fix. Figures of the final circuit are those of
-run S5, given in the README.
+The figures come from the block and sign-off runs of 2026-12-24 and
+2026-12-25 that showed each failure or checked its fix (signoff sim of one
+bench at one corner, or scratch decks where a note says so). Figures of the
+present circuit are those of run S6, given in the README.
 
 1. DDCC+
 --------
@@ -402,46 +403,6 @@ run S5, given in the README.
    55 fF, 86 fF and 54 fF. The core's notch depth moved with the wiring,
    from 18.7 dB to 27.3 dB at the fast corner.
 
-
-7. Crossings
-------------
-
-Each block's shortest bench and the calibration ran once at four crossing
-corners with ``make crossings`` on 2026-12-25, with the cells of commit
-7b5273b (schematic, the core not yet extracted). The corners are the cold
-low-RC crossing (ss, 1.62 V, -40 C, low R and C), the hot high-RC crossing
-(ff, 1.62 V, 85 C, high R and C) and passives against transistors (ff,
-1.98 V, 27 C, high R and C, and ss, 1.62 V, 27 C, low R and C). The table
-below gives the figures.
-
-========================================  ===========  ===========  ============  ===========
-Figure                                    cold low RC  hot high RC  fast high RC  slow low RC
-========================================  ===========  ===========  ============  ===========
-X loop margin, worst of five (deg)        69.0         77.9         78.4          72.4
-X error, worst pair (%)                   5.31         4.31         4.57          3.33
-abs(Iz/Ix), worst cell                    1.0116       1.0140       1.0101        1.0135
-Z output resistance (MOhm)                1.18         1.26         2.85          0.89
-Cx (fF)                                   65.3         62.1         58.1          67.0
-bias output (uA)                          6.11         4.16         4.27          6.08
-bias output times R, against tt           1.006        0.985        0.979         1.028
-bias settling, worst ramp (us)            4.8          4.7          5.1           3.7
-largest trim step (%)                     1.74         1.82         1.81          1.73
-trim range C(63)/C(0)                     2.10         2.14         2.14          2.09
-comparator delay (ns)                     2.14         1.84         1.17          2.33
-calibrated code (AC search)               59 (58)      4 (3)        5 (5)         56 (54)
-calibrated f0 (MHz)                       0.994        0.999        1.015         0.990
-Q at the calibrated code                  1.94         2.12         2.09          1.97
-lowest all-pass, notch in the search (V)  0.90, 0.83   0.86, 0.89   1.11, 1.13    0.91, 0.85
-========================================  ===========  ===========  ============  ===========
-
-Every block works at the crossings, and calibration lands within 2 codes of
-the AC search with f0 within 1 % of 1 MHz. The bank keeps 4 codes of margin
-at each end (codes 4 and 59). The X error and |Iz/Ix| miss the project's own
-limits here as at the main corners. The Z output resistance falls to
-0.89 MOhm and 1.18 MOhm at the low-R crossings, below the project's 1.5 MOhm,
-because the bias current follows 1/R upward while the Z cascode and load
-keep their sizes. Both stay listed in signoff/pending.
-
 6.7 Resistor terminals of the wide strips
    The heads of the 2p85 and 5p73 strips are wider than tall, so the
    terminal finder of the layout script found no pads. It now takes the
@@ -485,9 +446,63 @@ keep their sizes. Both stay listed in signoff/pending.
    notch falls to 0.65 at 20 MHz and rises to 0.81 at 50 MHz, and the
    high-pass reaches 1.34 at 50 MHz, against 0.79 and 0.66 on the
    schematic). The function row gave 0.77 dB at tt and 1.12 dB at the
-   fast corner, where notch at 5 f0 (-1.0 dB) and all-pass at f0
-   (+1.1 dB) set it. Longer integrator lead resistors (450 Ohm to
-   650 Ohm) lowered Q but left the gain error at 1.02 dB to 1.06 dB. The
-   X follower loops inside the extracted core are the suspect (pair
-   sources carry 68 fF to 128 fF of wiring), and no bench measures their
-   margin yet, so the whole-IP benches stay on the schematic core.
+   fast corner. Longer integrator lead resistors (450 Ohm to 650 Ohm)
+   lowered Q but left the gain error at 1.02 dB to 1.06 dB.
+
+   The cause is the wiring on the four pair-source nodes of every DDCC+,
+   68 fF to 128 fF each, mostly to the rails. It bypasses Rs above about
+   20 MHz, as in note 1.8, so the pairs' transconductance rises there and
+   the X loop crosses over at 70 MHz to 90 MHz with almost no phase left.
+   The X loop of each cell's extracted layout alone (a scratch copy of
+   the xloop method) gives 7 degrees (ddcc) and 12 degrees (ddcc_highpass)
+   at the fast corner and -2 and 8 degrees at tt, against 75 to 78
+   degrees on the schematic, so the drawn ddcc oscillates on its own at
+   tt. With the pair-source capacitances removed from the extracted
+   netlist the margins return to 68 and 70 degrees and the outputs match
+   the schematic. The wires are long because Rs is one 189 um strip in
+   the bottom row and the tails sit two rows above, while pair B (and
+   DDCC3's pair A) sit near the top of the block. Interleaving the pair
+   trunks brought the gain error to 0.69 dB but kept the dip and the
+   peak. The fix is a floorplan with the tails and Rs beside each pair,
+   or a cell whose loop tolerates that capacitance. Until then the
+   whole-IP benches use the schematic core, and no CI bench measures the
+   X loop of the extracted cells.
+
+7. Crossings
+------------
+
+Each block's shortest bench and the calibration ran once at four crossing
+corners with ``make crossings`` on 2026-12-25, with the cells of commit
+7b5273b (schematic, the core not yet extracted). The corners are the cold
+low-RC crossing (ss, 1.62 V, -40 C, low R and C), the hot high-RC crossing
+(ff, 1.62 V, 85 C, high R and C) and passives against transistors (ff,
+1.98 V, 27 C, high R and C, and ss, 1.62 V, 27 C, low R and C). The table
+below gives the figures.
+
+========================================  ===========  ===========  ============  ===========
+Figure                                    cold low RC  hot high RC  fast high RC  slow low RC
+========================================  ===========  ===========  ============  ===========
+X loop margin, worst of five (deg)        69.0         77.9         78.4          72.4
+X error, worst pair (%)                   5.31         4.31         4.57          3.33
+abs(Iz/Ix), worst cell                    1.0116       1.0140       1.0101        1.0135
+Z output resistance (MOhm)                1.18         1.26         2.85          0.89
+Cx (fF)                                   65.3         62.1         58.1          67.0
+bias output (uA)                          6.11         4.16         4.27          6.08
+bias output times R, against tt           1.006        0.985        0.979         1.028
+bias settling, worst ramp (us)            4.8          4.7          5.1           3.7
+largest trim step (%)                     1.74         1.82         1.81          1.73
+trim range C(63)/C(0)                     2.10         2.14         2.14          2.09
+comparator delay (ns)                     2.14         1.84         1.17          2.33
+calibrated code (AC search)               59 (58)      4 (3)        5 (5)         56 (54)
+calibrated f0 (MHz)                       0.994        0.999        1.015         0.990
+Q at the calibrated code                  1.94         2.12         2.09          1.97
+lowest all-pass, notch in the search (V)  0.90, 0.83   0.86, 0.89   1.11, 1.13    0.91, 0.85
+========================================  ===========  ===========  ============  ===========
+
+Every block works at the crossings, and calibration lands within 2 codes of
+the AC search with f0 within 1 % of 1 MHz. The bank keeps 4 codes of margin
+at each end (codes 4 and 59). The X error and |Iz/Ix| miss the project's own
+limits here as at the main corners. The Z output resistance falls to
+0.89 MOhm and 1.18 MOhm at the low-R crossings, below the project's 1.5 MOhm,
+because the bias current follows 1/R upward while the Z cascode and load
+keep their sizes. Both stay listed in signoff/pending.
