@@ -104,7 +104,10 @@ corners are recorded in doc/design_notes.rst, section 7.
 The core layout (doc/core_layout.png) is 227.6 x 1359.5 um (0.31 mm2 in
 S6). R1 and R2 are two 5 kOhm units each in one common-centroid row with a
 dummy at each end, R3 is eight units beside them, and the input devices sit
-in isolated p-wells inside a deep n-well.
+in isolated p-wells inside a deep n-well. This layout is a first cut: the
+wiring on its pair-source nodes leaves the extracted DDCC+ loops with
+almost no phase margin (design notes 6.13), which the core's own AC row
+does not show, so the whole-IP figures above stay on the schematic core.
 
 The full table of every row, with its status, is printed by `signoff run`.
 Rows that are not met yet, and parts not built yet, are listed with their
