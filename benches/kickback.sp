@@ -52,8 +52,8 @@ ccmp      cmp       0  10f
 .control
 * Gmin stepping can land on a clipped solution with band-pass near a rail.
 * Newton iteration from the nodesets without it, with source stepping as
-* its fallback, then reaches the state that a power-up through the hold
-* reaches.
+* its fallback, reached the powered-up state at the corners run, though
+* not in every mismatch sample of the notch bench.
 op
 if abs(v(bandpass) - v(vcm)) > 0.2
   option gminsteps=0

@@ -53,9 +53,8 @@ ccmp      cmp       0  10f
 * Gmin stepping can land on a clipped solution with a filter node near a
 * rail. The AC run keeps its own operating point (keepopinfo). When a
 * filter node lies more than 0.25 V from vcm there, the run is repeated
-* with Newton iteration from the nodesets and no gmin stepping, which with
-* source stepping as its fallback reaches the state that a power-up
-* through the hold reaches. The operating point of the last run goes to
+* with Newton iteration from the nodesets and no gmin stepping, with
+* source stepping as its fallback. The operating point of the last run goes to
 * op.txt, and that of the transient to tran_op.txt, for the post script.
 set wr_singlescale
 set wr_vecnames

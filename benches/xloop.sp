@@ -133,13 +133,23 @@ iloop   0       xdut.vref  dc 0 ac 1u
 .control
 set num_threads=1
 
-* Gmin stepping can land on a clipped filter solution. Newton iteration
-* from the nodesets without it, with source stepping as its fallback,
-* reaches the state that a power-up through the hold reaches.
-op
-if abs(v(ipbandpass) - v(ipvcm)) > 0.2
+* Gmin stepping can land on a clipped filter solution. The AC run keeps
+* its own operating point (keepopinfo), which is checked on the filter
+* nodes. When one lies more than 0.25 V from vcm, the run is repeated with
+* Newton iteration from the nodesets and no gmin stepping, with source
+* stepping as its fallback, and the bench stops if it is still clipped.
+option keepopinfo
+ac dec 40 10k 1g
+set acplot = $curplot
+setplot previous
+let clipped = (abs(v(iplowpass) - v(ipvcm)) gt 0.25) or (abs(v(ipbandpass) - v(ipvcm)) gt 0.25)
++ or (abs(v(ipnotch) - v(ipvcm)) gt 0.25) or (abs(v(ipallpass) - v(ipvcm)) gt 0.25)
++ or (abs(v(iphighpass) - v(ipvcm)) gt 0.25)
+if clipped
   option gminsteps=0
-  op
+  ac dec 40 10k 1g
+  set acplot = $curplot
+  setplot previous
 end
 let ibias = i(vbias1)*1e6
 echo "ibias_ua = $&ibias"
@@ -152,8 +162,7 @@ foreach node iplowpass ipbandpass ipnotch ipallpass iphighpass
     quit 1
   end
 end
-
-ac dec 40 10k 1g
+setplot $acplot
 
 let h1 = v(x1)/v(y1_1)
 let h2 = v(x2)/v(y1_2)
