@@ -2,6 +2,7 @@
 # cal.py  whole-IP calibration from power-up, then AC at the code
 # ==========================================================================
 
+import math
 import os
 import re
 import subprocess
@@ -17,12 +18,15 @@ VDD = float(os.environ["SIGNOFF_VDD"])
 RAMP_US = 2.0            # supply ramp, 0 to vdd
 RESET_LOW_US = 25.0      # minimum reset-low time after the supply passes 90 %
 WINDOW_US = 62.0         # calibration window after reset release
+SETTLE_US = 8.0          # tone and strobe off, 12 time constants of the pole pair
 RELEASE_US = 0.9 * RAMP_US + RESET_LOW_US
+QUIET_US = math.ceil(RELEASE_US + WINDOW_US)
+STOP_US = QUIET_US + SETTLE_US
+STROBES = int(QUIET_US - 3)
 
 CIRCUIT = f"""
 .include "{os.environ['SIGNOFF_HEADER']}"
 .include "{os.environ['SIGNOFF_NETLIST']}"
-.include "{ROOT}/cells/core.spice"
 .include "{ROOT}/cells/aldquad.spice"
 
 xdut      vin notch allpass lowpass bandpass highpass vcm strobe cmp
@@ -44,13 +48,16 @@ cband     bandpass  0  50f
 # Calibration transient
 # --------------------------------------------------------------------------
 # The run starts at time zero with every node and capacitor at 0 V (uic),
-# so the power-up state of the filter is part of the calibration.
+# so the power-up state of the filter is part of the calibration. After the
+# window, tone and strobe stop at a whole tone period and the filter
+# settles, so the levels at the end are those of the calibrated filter at
+# rest. The final AC run is forced to them.
 TRANSIENT = f"""cal  aldquad calibration from power-up
 {CIRCUIT}
 vsupply   vdd      0      pwl(0 0 {RAMP_US}u {VDD})
-vtone     tone     vcm    dc 0 sin(0 0.2 1meg)
+btone     tone     vcm    v = time < {QUIET_US}u ? 0.2 * sin(2 * pi * 1e6 * time) : 0
 rtone     tone     vin    1k
-vstrobe   strobes  0      pulse(0 {VDD} 2.999u 2n 2n 498n 1u)
+vstrobe   strobes  0      pulse(0 {VDD} 2.999u 2n 2n 498n 1u {STROBES})
 rstrobe   strobes  strobe 1k
 vreset    resets   0      pwl(0 0 {RELEASE_US - 0.001}u 0 {RELEASE_US + 0.001}u {VDD})
 vhold     holds    0      pwl(0 0 {RAMP_US}u {VDD} {RELEASE_US - 0.001}u {VDD} {RELEASE_US + 0.001}u 0)
@@ -72,8 +79,8 @@ rcode5    codes5   code5  1k
 ccmp      cmp      0      10f
 
 .control
-save done code0 code1 code2 code3 code4 code5 bandpass vcm allpass notch
-tran 5n {RELEASE_US + WINDOW_US}u 0 20n uic
+save done code0 code1 code2 code3 code4 code5 lowpass bandpass vcm allpass notch
+tran 5n {STOP_US}u 0 20n uic
 meas tran done_at when v(done)={VDD / 2} rise=1
 let done_us = done_at * 1e6 - {RELEASE_US}
 print done_us
@@ -89,6 +96,17 @@ while bit < 6
   let bit = bit + 1
 end
 print code
+
+* Levels at rest and their drift over the last 2 us
+let last = length(time) - 1
+let level = v(lowpass)[last]
+echo "lowpass_up = $&level"
+let drift = vecmax((time ge {STOP_US - 2}u) * abs(v(lowpass) - level))
+echo "lowpass_drift = $&drift"
+let level = v(bandpass)[last]
+echo "bandpass_up = $&level"
+let drift = vecmax((time ge {STOP_US - 2}u) * abs(v(bandpass) - level))
+echo "bandpass_drift = $&drift"
 .endc
 .end
 """
@@ -101,9 +119,18 @@ print code
 # stepping can land on a clipped solution with a filter node near a rail.
 # Every AC run keeps its own operating point (keepopinfo), which is checked
 # on the five filter nodes and, if clipped, found again without gmin
-# stepping. A search step still clipped then is counted, and the operating
-# point of the final AC run goes to op.txt for the post script.
+# stepping. A search step still clipped then is counted.
+#
+# The final AC run is made at the state the calibration reached. The DC
+# equations also hold half-latched solutions with every filter node within
+# 0.25 V of vcm, so low-pass and band-pass are forced at DC, through chokes
+# that stay above 0.6 TOhm across the sweep, to the levels at rest at the
+# end of the calibration transient. The forced point is accepted only when
+# both forcing currents stay below 100 nA, so that it solves the unforced
+# circuit, and when it is no transient operating point (the marker source
+# reads 1 there). Only an accepted point goes to op.txt for the post script.
 CLIPPED = " or ".join(f"(abs(v({node}) - v(vcm)) gt 0.25)" for node in post.OUTPUTS)
+REJECTED = f"(v(marker) gt 0.5) or {CLIPPED}"
 
 ACDECK = """cal_ac  aldquad code search by AC and AC at the calibrated code
 {circuit}
@@ -119,6 +146,16 @@ vcode2    code2    0      {{bit2 * vdd}}
 vcode3    code3    0      {{bit3 * vdd}}
 vcode4    code4    0      {{bit4 * vdd}}
 vcode5    code5    0      {{bit5 * vdd}}
+
+vmarker   marker   0      dc 0 pwl(0 1 1 1)
+
+* DC forcing of the integrating nodes
+vforcelp  forcelp   0         dc {lowpass_up}
+lforcelp  forcelp   forcelpr  1meg        $ 0.63 TOhm at 100 kHz
+rforcelp  forcelpr  lowpass   1e12        $ open, 1 Ohm when closed
+vforcebp  forcebp   0         dc {bandpass_up}
+lforcebp  forcebp   forcebpr  1meg        $ 0.63 TOhm at 100 kHz
+rforcebp  forcebpr  bandpass  1e12        $ open, 1 Ohm when closed
 
 * A netlist option, because reset clears those set in the control block.
 .option keepopinfo
@@ -158,17 +195,35 @@ print const.ideal_code
 print const.clipped_steps
 {final}
 reset
+
+* Final AC at the levels at rest
+alter rforcelp = 1
+alter rforcebp = 1
+option gminsteps=1
 ac dec 200 100k 10meg
-wrdata cal_ac.txt v(bandpass) v(vin) v(vcm)
+set forced = $curplot
 setplot previous
-let clipped = {clipped}
-if clipped
-  option gminsteps=0
-  ac dec 200 100k 10meg
+let force_lp = i(vforcelp)
+let force_bp = i(vforcebp)
+echo "levels at rest: lowpass {lowpass_up} V, bandpass {bandpass_up} V"
+echo "drift over the last 2 us: lowpass {lowpass_drift} V, bandpass {bandpass_drift} V"
+echo "forcing currents: lowpass $&force_lp A, bandpass $&force_bp A"
+let rejected = {rejected}
++ or (abs(v(lowpass) - {lowpass_up}) gt 1m) or (abs(v(bandpass) - {bandpass_up}) gt 1m)
++ or (abs(force_lp) ge 100n) or (abs(force_bp) ge 100n)
+if rejected
+  echo "error: the forced operating point is rejected"
+else
+  setplot $forced
   wrdata cal_ac.txt v(bandpass) v(vin) v(vcm)
   setplot previous
 end
-print v(lowpass) v(bandpass) v(notch) v(allpass) v(highpass) v(vcm) > op.txt
+
+if rejected
+  echo "error: no operating point accepted, op.txt is not written"
+else
+  print v(lowpass) v(bandpass) v(notch) v(allpass) v(highpass) v(vcm) > op.txt
+end
 .endc
 .end
 """
@@ -197,9 +252,11 @@ def main():
     log = simulate("cal_tran", TRANSIENT)
     done_us, code = figure(log, "done_us"), int(figure(log, "code"))
     allpass_min, notch_min = figure(log, "allpass_min"), figure(log, "notch_min")
+    rest = {name: figure(log, name) for name in ("lowpass_up", "lowpass_drift", "bandpass_up", "bandpass_drift")}
 
     final = "\n".join(f"alterparam bit{bit} = {code >> bit & 1}" for bit in range(6))
-    log = simulate("cal_ac", ACDECK.format(circuit=CIRCUIT, vdd=VDD, final=final, clipped=CLIPPED))
+    log = simulate("cal_ac", ACDECK.format(circuit=CIRCUIT, vdd=VDD, final=final, clipped=CLIPPED,
+                                           rejected=REJECTED, **rest))
     ideal = int(figure(log, "const.ideal_code"))
     clipped_steps = int(figure(log, "const.clipped_steps"))
     if clipped_steps:

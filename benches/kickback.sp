@@ -8,18 +8,20 @@ kickback  aldquad comparator kickback on band-pass and reference
 * --------------------------------------------------------------------------
 * Supply, quiet input and strobe
 * --------------------------------------------------------------------------
-* The input sits at vcm. The strobe idles low for 10 us, so the band-pass
-* and reference levels without kickback are known, then runs at 1 MHz.
-vsupply   vdd      0      {vdd}
+* The run starts cold with every capacitor discharged (uic), and hold falls
+* at 26.8 us, 25 us after the supply passes 90 %. The input sits at vcm.
+* The strobe idles low until 35 us, so the band-pass and reference levels
+* without kickback are known, then runs at 1 MHz.
+vsupply   vdd      0      pwl(0 0 2u {vdd})
 vtone     tone     vcm    dc 0
 rtone     tone     vin    1k
-vstrobe   strobes  0      pulse(0 {vdd} 9.999u 2n 2n 498n 1u)
+vstrobe   strobes  0      pulse(0 {vdd} 34.999u 2n 2n 498n 1u)
 rstrobe   strobes  strobe 1k
 
 * --------------------------------------------------------------------------
 * Code 24
 * --------------------------------------------------------------------------
-vcode     high     0      {vdd}
+vcode     high     0      pwl(0 0 2u {vdd})
 rcode0    code0    0      1k
 rcode1    code1    0      1k
 rcode2    code2    0      1k
@@ -29,7 +31,8 @@ rcode5    code5    0      1k
 
 xdut      vin notch allpass lowpass bandpass highpass vcm strobe cmp
 +         code0 code1 code2 code3 code4 code5 hold vdd 0  aldquad
-rhold     hold     0      1k
+vhold     holds    0      pwl(0 0 2u {vdd} 26.8u {vdd} 26.802u 0)
+rhold     holds    hold   1k
 
 * --------------------------------------------------------------------------
 * Next-stage gate loads
@@ -41,34 +44,18 @@ clowpass  lowpass   0  50f
 cband     bandpass  0  50f
 ccmp      cmp       0  10f
 
-* --------------------------------------------------------------------------
-* Operating point
-* --------------------------------------------------------------------------
-* The DC equations also hold clipped solutions. The operating point starts
-* from these nodesets and is checked below.
-.nodeset v(lowpass)={0.67*vdd} v(bandpass)={0.67*vdd} v(notch)={0.67*vdd}
-+ v(allpass)={0.67*vdd} v(highpass)={0.67*vdd} v(vcm)={0.67*vdd}
-
 .control
-* Gmin stepping can land on a clipped solution with band-pass near a rail.
-* Newton iteration from the nodesets without it, with source stepping as
-* its fallback, reached the powered-up state at the corners run, though
-* not in every mismatch sample of the notch bench.
-op
-if abs(v(bandpass) - v(vcm)) > 0.2
-  option gminsteps=0
-  op
-end
+save bandpass xdut.reference strobe vdd lowpass notch allpass highpass vcm
+tran 0.5n 51u 0 1n uic
+
+* Filter state before the strobe
 foreach node lowpass bandpass notch allpass highpass
-  let level = v($node) - v(vcm)
-  if abs(level) > 0.25
-    echo "error: kickback: $node sits $&level V from vcm, so the filter is not at its operating point"
+  let level = vecmax((time ge 33u) * (time le 34.9u) * abs(v($node) - v(vcm)))
+  if level > 0.25
+    echo "error: kickback: $node strays $&level V from vcm before the strobe, so the filter is not at its operating point"
     quit 1
   end
 end
-
-save bandpass xdut.reference strobe vdd
-tran 0.5n 26u 0 1n
 
 * ------------------------------------------------------------
 * Idle levels, then the last strobe cycle
@@ -79,15 +66,15 @@ tran 0.5n 26u 0 1n
 * The residual is the level 1 ns before the next rising edge against the
 * idle level. The strobe runs near f0, so each kick rings the band-pass
 * and the residual at the next edge is of the same order as the step.
-meas tran supply find v(vdd) at=1u
+meas tran supply find v(vdd) at=20u
 let half = supply / 2
 meas tran edge when v(strobe)=$&half rise=15
 meas tran next when v(strobe)=$&half rise=16
 let before = edge - 1n
 let after = edge + 10n
 let ahead = next - 1n
-meas tran bp_idle avg v(bandpass) from=8u to=9.9u
-meas tran ref_idle avg v(xdut.reference) from=8u to=9.9u
+meas tran bp_idle avg v(bandpass) from=33u to=34.9u
+meas tran ref_idle avg v(xdut.reference) from=33u to=34.9u
 meas tran bp_before find v(bandpass) at=$&before
 meas tran bp_after find v(bandpass) at=$&after
 meas tran bp_next find v(bandpass) at=$&ahead

@@ -8,7 +8,7 @@ notch  AC of the aldquad notch output at code 24
 * --------------------------------------------------------------------------
 * Supply, tone and strobe
 * --------------------------------------------------------------------------
-vsupply   vdd      0      {vdd}
+vsupply   vdd      0      dc {vdd} pwl(0 0 2u {vdd})
 vtone     tone     vcm    dc 0 ac 1
 rtone     tone     vin    1k
 vstrobe   strobes  0      0
@@ -17,7 +17,7 @@ rstrobe   strobes  strobe 1k
 * --------------------------------------------------------------------------
 * Code 24
 * --------------------------------------------------------------------------
-vcode     high     0      {vdd}
+vcode     high     0      dc {vdd} pwl(0 0 2u {vdd})
 rcode0    code0    0      1k
 rcode1    code1    0      1k
 rcode2    code2    0      1k
@@ -27,7 +27,11 @@ rcode5    code5    0      1k
 
 xdut      vin notch allpass lowpass bandpass highpass vcm strobe cmp
 +         code0 code1 code2 code3 code4 code5 hold vdd 0  aldquad
-rhold     hold     0      1k
+* Supply, code and hold keep their DC values in every operating point and
+* AC run. Their ramps serve only the cold start, which keeps
+* hold high for 25 us after the supply passes 90 %.
+vhold     holds    0      dc 0 pwl(0 0 2u {vdd} 26.8u {vdd} 26.802u 0)
+rhold     holds    hold   1k
 
 * --------------------------------------------------------------------------
 * Next-stage gate loads
@@ -40,46 +44,78 @@ cband     bandpass  0  50f
 ccmp      cmp       0  10f
 
 * --------------------------------------------------------------------------
-* Operating point
+* Marker of a transient operating point
 * --------------------------------------------------------------------------
-* The DC equations also hold clipped solutions. The operating point starts
-* from these nodesets, and the post script fails unless every filter node
-* lies within 0.25 V of vcm.
-.nodeset v(lowpass)={0.67*vdd} v(bandpass)={0.67*vdd} v(notch)={0.67*vdd}
-+ v(allpass)={0.67*vdd} v(highpass)={0.67*vdd} v(vcm)={0.67*vdd}
+* When gmin and source stepping both fail, ngspice takes the end of a short
+* transient as the operating point, which need not solve the DC equations.
+* This source is 0 in a DC solution and 1 in any transient, so such a point
+* shows it at 1 and is rejected like a clipped one.
+vmarker   marker    0         dc 0 pwl(0 1 1 1)
 
+* --------------------------------------------------------------------------
+* DC forcing of the integrating nodes
+* --------------------------------------------------------------------------
+* Open during the cold start and closed for the AC run. Each inductor keeps its
+* branch above 1 TOhm across the sweep, so only the DC solution is forced.
+vforcelp  forcelp   0         dc 0       $ set to the powered-up level
+lforcelp  forcelp   forcelpr  1meg       $ 1.3 TOhm at 200 kHz
+rforcelp  forcelpr  lowpass   1e12       $ open, 1 Ohm when closed
+vforcebp  forcebp   0         dc 0       $ set to the powered-up level
+lforcebp  forcebp   forcebpr  1meg       $ 1.3 TOhm at 200 kHz
+rforcebp  forcebpr  bandpass  1e12       $ open, 1 Ohm when closed
+
+* --------------------------------------------------------------------------
+* Powered-up operating point
+* --------------------------------------------------------------------------
+* The DC equations hold latched solutions and half-latched ones with every
+* filter node within 0.25 V of vcm but no notch, and gmin or source
+* stepping reached both kinds in mismatch samples. The filter is therefore
+* started cold, with discharged capacitors and its hold, and the AC run is
+* made with low-pass and band-pass forced at DC to the levels reached. The
+* forced point is accepted only when both forcing currents stay below
+* 100 nA, so that it solves the unforced circuit, both nodes sit within
+* 1 mV of their forced levels, it is no transient operating point, and
+* every filter node lies within 0.25 V of vcm. Otherwise op.txt is not
+* written and the post script fails.
 .control
-* Gmin stepping can land on a clipped solution with a filter node near a
-* rail. The AC run keeps its own operating point (keepopinfo). When a
-* filter node lies more than 0.25 V from vcm there, the run is repeated
-* with Newton iteration from the nodesets and no gmin stepping, with source
-* stepping as its fallback, and then once more with neither, which leaves
-* ngspice its transient operating point. The operating point of the last
-* run goes to op.txt for the post script.
 set wr_singlescale
 set wr_vecnames
 option keepopinfo
+tran 10n 40u 0 20n uic
+let last = length(time) - 1
+let level = v(lowpass)[last]
+set lowpass_up = $&level
+let drift = vecmax((time ge 36u) * abs(v(lowpass) - level))
+set lowpass_drift = $&drift
+let level = v(bandpass)[last]
+set bandpass_up = $&level
+let drift = vecmax((time ge 36u) * abs(v(bandpass) - level))
+set bandpass_drift = $&drift
+echo "powered-up levels: lowpass $lowpass_up V, bandpass $bandpass_up V"
+echo "drift over the last 4 us: lowpass $lowpass_drift V, bandpass $bandpass_drift V"
+
+alter vforcelp dc = $lowpass_up
+alter vforcebp dc = $bandpass_up
+alter rforcelp = 1
+alter rforcebp = 1
 ac dec 3000 200k 5meg
-wrdata notch.txt v(notch) v(vin) v(vcm)
+set forced = $curplot
 setplot previous
-let clipped = (abs(v(lowpass) - v(vcm)) gt 0.25) or (abs(v(bandpass) - v(vcm)) gt 0.25)
-+ or (abs(v(notch) - v(vcm)) gt 0.25) or (abs(v(allpass) - v(vcm)) gt 0.25)
-+ or (abs(v(highpass) - v(vcm)) gt 0.25)
-if clipped
-  option gminsteps=0
-  ac dec 3000 200k 5meg
+let force_lp = i(vforcelp)
+let force_bp = i(vforcebp)
+echo "forcing currents: lowpass $&force_lp A, bandpass $&force_bp A"
+let rejected = (v(marker) gt 0.5) or (abs(v(lowpass) - v(vcm)) gt 0.25)
++ or (abs(v(bandpass) - v(vcm)) gt 0.25) or (abs(v(notch) - v(vcm)) gt 0.25)
++ or (abs(v(allpass) - v(vcm)) gt 0.25) or (abs(v(highpass) - v(vcm)) gt 0.25)
++ or (abs(v(lowpass) - $lowpass_up) gt 1m) or (abs(v(bandpass) - $bandpass_up) gt 1m)
++ or (abs(force_lp) ge 100n) or (abs(force_bp) ge 100n)
+
+if rejected
+  echo "error: the forced operating point is rejected, op.txt is not written"
+else
+  print v(lowpass) v(bandpass) v(notch) v(allpass) v(highpass) v(vcm) > op.txt
+  setplot $forced
   wrdata notch.txt v(notch) v(vin) v(vcm)
-  setplot previous
-  let clipped = (abs(v(lowpass) - v(vcm)) gt 0.25) or (abs(v(bandpass) - v(vcm)) gt 0.25)
-  + or (abs(v(notch) - v(vcm)) gt 0.25) or (abs(v(allpass) - v(vcm)) gt 0.25)
-  + or (abs(v(highpass) - v(vcm)) gt 0.25)
-  if clipped
-    option srcsteps=0
-    ac dec 3000 200k 5meg
-    wrdata notch.txt v(notch) v(vin) v(vcm)
-    setplot previous
-  end
 end
-print v(lowpass) v(bandpass) v(notch) v(allpass) v(highpass) v(vcm) > op.txt
 .endc
 .end

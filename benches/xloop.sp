@@ -13,8 +13,8 @@ xloop: DDCC+ X follower loop gain at its four loads
 * ------------------------------------------------------------
 * The bias cell feeds every ibias, so the tails follow the corner exactly
 * as in the IP (near 4.5, 5.0 and 5.8 uA at slow, tt and fast).
-vsup    vdd     0       {vdd}
-vcm     cm      0       {0.67*vdd}
+vsup    vdd     0       dc {vdd} pwl(0 0 2u {vdd})
+vcm     cm      0       dc {0.67*vdd} pwl(0 0 2u {0.67*vdd})
 xbias   bias1s bias2 bias3 bias4 bias5 vref vdd 0 bias
 vbias1  bias1s  bias1   0
 
@@ -90,18 +90,22 @@ i5      0       x5      dc 0 ac 1
 * in the other whole-IP benches, so the follower sees the biased filter,
 * the damping network and the comparator reference. The bench reaches the
 * follower input through its flattened name xdut.vref. iloop injects AC
-* only, so the operating point is that of the product.
+* only, so the operating point is that of the product. Supply, references,
+* code and hold keep their DC values in every operating point and AC run.
+* Their ramps serve only the cold start of the fallback, which keeps hold
+* high for 25 us after the supply passes 90 %.
 vtone   tone    ipvcm   dc 0
 rtone   tone    ipvin   1k
 rstrobe ipstrobe 0      1k
-vhigh   high    0       {vdd}
+vhigh   high    0       dc {vdd} pwl(0 0 2u {vdd})
 rcode0  ipcode0 0       1k
 rcode1  ipcode1 0       1k
 rcode2  ipcode2 0       1k
 rcode3  ipcode3 high    1k
 rcode4  ipcode4 high    1k
 rcode5  ipcode5 0       1k
-rhold   iphold  0       1k
+vhold   holds   0       dc 0 pwl(0 0 2u {vdd} 26.8u {vdd} 26.802u 0)
+rhold   holds   iphold  1k
 xdut    ipvin ipnotch ipallpass iplowpass ipbandpass iphighpass ipvcm ipstrobe ipcmp
 +       ipcode0 ipcode1 ipcode2 ipcode3 ipcode4 ipcode5 iphold vdd 0  aldquad
 cnotch    ipnotch     0  20f
@@ -111,6 +115,22 @@ clowpass  iplowpass   0  50f
 cband     ipbandpass  0  50f
 ccmp      ipcmp       0  10f
 iloop   0       xdut.vref  dc 0 ac 1u
+
+* When gmin and source stepping both fail, ngspice takes the end of a short
+* transient as the operating point, which need not solve the DC equations.
+* This source is 0 in a DC solution and 1 in any transient, so such a point
+* shows it at 1 and is rejected like a clipped one.
+vmarker   marker    0         dc 0 pwl(0 1 1 1)
+
+* DC forcing of the filter's integrating nodes, open until the powered-up
+* fallback closes it. Each inductor keeps its branch above 60 GOhm across
+* the sweep, so only the DC solution is forced.
+vforcelp  forcelp   0         dc 0       $ set to the powered-up level
+lforcelp  forcelp   forcelpr  1meg       $ 63 GOhm at 10 kHz
+rforcelp  forcelpr  iplowpass 1e12       $ open, 1 Ohm when closed
+vforcebp  forcebp   0         dc 0       $ set to the powered-up level
+lforcebp  forcebp   forcebpr  1meg       $ 63 GOhm at 10 kHz
+rforcebp  forcebpr  ipbandpass 1e12      $ open, 1 Ohm when closed
 
 * The DC equations also hold clipped solutions of the filter, so the
 * operating point starts from these nodesets and is checked below.
@@ -135,21 +155,63 @@ set num_threads=1
 
 * Gmin stepping can land on a clipped filter solution. The AC run keeps
 * its own operating point (keepopinfo), which is checked on the filter
-* nodes. When one lies more than 0.25 V from vcm, the run is repeated with
-* Newton iteration from the nodesets and no gmin stepping, with source
-* stepping as its fallback, and the bench stops if it is still clipped.
+* nodes. When that point is a transient one or a filter node lies more than
+* 0.25 V from vcm, the run is repeated with Newton iteration from the
+* nodesets and no gmin stepping, with source stepping as its fallback.
 option keepopinfo
 ac dec 40 10k 1g
 set acplot = $curplot
 setplot previous
-let clipped = (abs(v(iplowpass) - v(ipvcm)) gt 0.25) or (abs(v(ipbandpass) - v(ipvcm)) gt 0.25)
-+ or (abs(v(ipnotch) - v(ipvcm)) gt 0.25) or (abs(v(ipallpass) - v(ipvcm)) gt 0.25)
-+ or (abs(v(iphighpass) - v(ipvcm)) gt 0.25)
-if clipped
+let rejected = (v(marker) gt 0.5) or (abs(v(iplowpass) - v(ipvcm)) gt 0.25)
++ or (abs(v(ipbandpass) - v(ipvcm)) gt 0.25) or (abs(v(ipnotch) - v(ipvcm)) gt 0.25)
++ or (abs(v(ipallpass) - v(ipvcm)) gt 0.25) or (abs(v(iphighpass) - v(ipvcm)) gt 0.25)
+if rejected
   option gminsteps=0
   ac dec 40 10k 1g
   set acplot = $curplot
   setplot previous
+  let rejected = (v(marker) gt 0.5) or (abs(v(iplowpass) - v(ipvcm)) gt 0.25)
+  + or (abs(v(ipbandpass) - v(ipvcm)) gt 0.25) or (abs(v(ipnotch) - v(ipvcm)) gt 0.25)
+  + or (abs(v(ipallpass) - v(ipvcm)) gt 0.25) or (abs(v(iphighpass) - v(ipvcm)) gt 0.25)
+end
+
+* Powered-up fallback
+* The bench is started cold, with discharged capacitors and the IP's hold,
+* and the AC run is repeated with the IP's low-pass and band-pass forced at
+* DC to the levels reached. The forced point is accepted only when both
+* forcing currents stay below 100 nA, so that it solves the unforced
+* circuit, and both nodes sit within 1 mV of their forced levels.
+if rejected
+  tran 10n 40u 0 20n uic
+  let last = length(time) - 1
+  let level = v(iplowpass)[last]
+  set lowpass_up = $&level
+  let drift = vecmax((time ge 36u) * abs(v(iplowpass) - level))
+  set lowpass_drift = $&drift
+  let level = v(ipbandpass)[last]
+  set bandpass_up = $&level
+  let drift = vecmax((time ge 36u) * abs(v(ipbandpass) - level))
+  set bandpass_drift = $&drift
+  alter vforcelp dc = $lowpass_up
+  alter vforcebp dc = $bandpass_up
+  alter rforcelp = 1
+  alter rforcebp = 1
+  option gminsteps=1
+  ac dec 40 10k 1g
+  set acplot = $curplot
+  setplot previous
+  let force_lp = i(vforcelp)
+  let force_bp = i(vforcebp)
+  echo "powered-up levels: lowpass $lowpass_up V, bandpass $bandpass_up V"
+  echo "drift over the last 4 us: lowpass $lowpass_drift V, bandpass $bandpass_drift V"
+  echo "forcing currents: lowpass $&force_lp A, bandpass $&force_bp A"
+  let rejected = (v(marker) gt 0.5) or (abs(v(iplowpass) - $lowpass_up) gt 1m)
+  + or (abs(v(ipbandpass) - $bandpass_up) gt 1m)
+  + or (abs(force_lp) ge 100n) or (abs(force_bp) ge 100n)
+  if rejected
+    echo "error: xloop: the forced operating point is rejected"
+    quit 1
+  end
 end
 let ibias = i(vbias1)*1e6
 echo "ibias_ua = $&ibias"

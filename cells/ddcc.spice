@@ -51,8 +51,25 @@ xm2     fold_diode y2 pair_a2 pair_a2 sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96
 xm3     fold_out   y3 pair_b1 pair_b1 sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm4     fold_diode x  pair_b2 pair_b2 sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-xrsa    pair_a1 pair_a2 vss         sky130_fd_pr__res_high_po_0p35 l=189                                     $ 175 k
-xrsb    pair_b1 pair_b2 vss         sky130_fd_pr__res_high_po_0p35 l=189                                     $ 175 k
+* Rs is eight chained strips, so both of its ends lie next to the pair and
+* its tails. l = 22.78 keeps the 175 k of one 189 um strip with the seven
+* extra heads at tt.
+xrsa1   pair_a1 rsa1    vss         sky130_fd_pr__res_high_po_0p35 l=22.78                               $ 175 k in eight strips
+xrsa2   rsa1    rsa2    vss         sky130_fd_pr__res_high_po_0p35 l=22.78
+xrsa3   rsa2    rsa3    vss         sky130_fd_pr__res_high_po_0p35 l=22.78
+xrsa4   rsa3    rsa4    vss         sky130_fd_pr__res_high_po_0p35 l=22.78
+xrsa5   rsa4    rsa5    vss         sky130_fd_pr__res_high_po_0p35 l=22.78
+xrsa6   rsa5    rsa6    vss         sky130_fd_pr__res_high_po_0p35 l=22.78
+xrsa7   rsa6    rsa7    vss         sky130_fd_pr__res_high_po_0p35 l=22.78
+xrsa8   rsa7    pair_a2 vss         sky130_fd_pr__res_high_po_0p35 l=22.78
+xrsb1   pair_b1 rsb1    vss         sky130_fd_pr__res_high_po_0p35 l=22.78                               $ 175 k in eight strips
+xrsb2   rsb1    rsb2    vss         sky130_fd_pr__res_high_po_0p35 l=22.78
+xrsb3   rsb2    rsb3    vss         sky130_fd_pr__res_high_po_0p35 l=22.78
+xrsb4   rsb3    rsb4    vss         sky130_fd_pr__res_high_po_0p35 l=22.78
+xrsb5   rsb4    rsb5    vss         sky130_fd_pr__res_high_po_0p35 l=22.78
+xrsb6   rsb5    rsb6    vss         sky130_fd_pr__res_high_po_0p35 l=22.78
+xrsb7   rsb6    rsb7    vss         sky130_fd_pr__res_high_po_0p35 l=22.78
+xrsb8   rsb7    pair_b2 vss         sky130_fd_pr__res_high_po_0p35 l=22.78
 
 * ------------------------------------------------------------
 * ---- Folded cascode and NMOS mirror ----

@@ -181,6 +181,30 @@ present circuit are those of run S6, given in the README.
    made gmin stepping fail on the whole IP. A longer hold delay also
    needs the SAR's first decision moved later.
 
+   A third attempt built the same cell (its cascode bodies were at VDD)
+   with two changes to the top, both reviewed first (design review,
+   section 6). The bias shorts of the filter DDCC+ act only while hold is
+   high and vcm is low (a detector with 0.16 V to 0.19 V of hysteresis on
+   vcm), so the cells bias up during the 25 us hold and the held state with
+   vcm collapsed no longer exists, and the damping resistor rose from
+   1.5 kOhm to 4.05 kOhm. No offset sample latched, and the band-pass
+   offset was 3.99 mV sigma with a mean of -0.27 mV, so the phase error
+   was 0.073 rad at 3 sigma (offset bench, 50 samples, tt, on the cold
+   start of note 2.12). The follower held 68.6 degrees or more in the IP
+   and idd was 378 uA at tt. The cell was still not installed, because
+   two rows that the present ddcc meets then failed. The five-output gain
+   error reached 1.09 dB at tt and 1.95 dB at the fast corner, since the X
+   follower peaks 8 % at 5.2 MHz with 12.8 degrees of lag there (the
+   mirror doublet below a 23.5 MHz crossover). After the overload burst
+   the filter stayed on the stable latch of note 2.10 (band-pass 0.17 V,
+   low-pass 1.78 V) at the slow and fast corners. Of the sizings tried
+   against the peak, the best (24/0.5 inputs, 56/3.5 fold sources, 12/6
+   mirror, 80 fF lead) gave 0.53 dB and 0.95 dB but 59.0 degrees of X
+   loop margin at the slow corner and 3.83 mV per ddcc. The decision phase
+   error therefore stays at 0.511 rad in the installed design. The next
+   design must remove the stable latch of the filter, or release it, and
+   keep the X follower flat to 10 MHz with a fast mirror.
+
 2.6 Overload recovery at the fast corner
    With the sink limiter the filter recovers from a 1.4 Vpp burst at tt and
    at the slow corner, but at the fast corner it stayed at 1.86 times its
@@ -229,20 +253,81 @@ present circuit are those of run S6, given in the README.
    script checks. With a check on band-pass alone, 9 of 50 notch samples
    had low-pass 0.95 V below vcm while the bias was being changed.
 
-2.10 Latched operating points in three notch samples (open)
+2.10 Latched operating points in the notch samples
    With the beta-multiplier bias, the notch bench's AC operating point
-   lands on a latched solution (DDCC1's drive node at 0.06 V, DDCC2's at
-   VDD, band-pass 1.04 V below vcm) in samples 3, 15 and 31 of 50. A retry
-   without gmin stepping, one without source stepping as well (which
-   leaves ngspice its transient operating point), and nodesets on the
-   three drive nodes reached it in two or three samples still. The
-   power-up transient of the offset bench settles to the proper state in
-   the same samples (band-pass offset -2.2 mV in sample 3), so the latch
-   is a solution of the DC equations that power-up does not reach. An AC
-   run after a power-up transient does not help, because the AC analysis
-   finds its own operating point again, and with noopac it linearises at
-   a wrong point. The row stays listed until the bench can start its AC
-   operating point from the powered-up state.
+   landed on a latched solution (DDCC1's drive node at 0.06 V, DDCC2's at
+   VDD, band-pass 1.04 V below vcm) in samples 3, 15 and 31 of 50, even
+   after the retries without gmin and source stepping. The latch is a
+   stable state of the filter. A transient started from it (sample 3)
+   returned to it after kicks of up to 0.9 V on band-pass and after a 1 us
+   hold pulse, and only a hold of 10 us freed it. At power-up the hold
+   keeps the filter out of it, and the overload bench recovers from a
+   burst, but anything that drives the filter far out of range after
+   reset could leave it there.
+
+   A second fault was found on the way. When gmin and source stepping
+   both fail, ngspice takes the end of a short transient as the operating
+   point, which need not solve the DC equations, and five notch samples
+   were judged on such points (up to 1.9 dB off). The bench now carries a
+   marker source that reads 0 in a DC solution and 1 in a transient, and
+   rejects such a point like a clipped one. When both AC runs are
+   rejected, the filter is started cold through its supply ramp and 25 us
+   hold, and the AC run is repeated with low-pass and band-pass forced at
+   DC through 1 MH chokes to the levels reached. The forced point is
+   accepted only when both forcing currents stay below 100 nA, so that it
+   solves the unforced circuit. With the fallback forced on every sample
+   the depth matched the normal path within 0.01 dB (forcing currents of
+   0.64 nA or less). On the cells of commit 1c9bbe4 all 50 samples were
+   measured, ten of them through the fallback, and the worst gave 25.1 dB
+   (sample 21).
+
+   With the extracted core, two samples still failed on the normal path.
+   In one, gmin stepping reached a half-latched solution with low-pass
+   and band-pass about 0.2 V either side of vcm, inside the 0.25 V window
+   but without a notch. The bench therefore no longer tries the DC
+   equations first, and every sample runs its AC at the forced powered-up
+   point. In sample 44 the filter latched during that cold start itself
+   (low-pass 0.14 V, band-pass 1.80 V), and with the release delay of the
+   top doubled it latched the same way, so bias settling is not the cause.
+   The other 49 samples gave 22.0 dB or more. A filter that can settle on
+   a stable latch from its own power-up needs a circuit that removes or
+   releases the latch, and the row stays listed until it has one.
+
+2.11 Transient operating points in the other benches
+   The marker of note 2.10 found the same fault in two more benches. At
+   the slow corner both AC tries of the outputs bench ended on ngspice's
+   transient operating point, and f0 and the gain error had been fitted
+   there (0.811 MHz, 0.606 dB). The thd bench at the slow corner took its
+   phase-zero tone from such a point and started its transient from
+   another. Every AC bench now carries the marker, and the whole-IP ones
+   fall back to the forced powered-up point of note 2.10. On that point
+   the outputs bench gives 0.810 MHz and 0.604 dB (forcing currents of
+   0.17 nA or less), and the thd bench puts the tone at 1.008 MHz instead
+   of 1.012 MHz. The calibration bench forces its final AC, when needed,
+   to the levels at the end of its own transient, after tone and strobe
+   stop at a whole period and the filter has settled for 8 us.
+
+2.12 Transients from a held operating point
+   The offset, overload, kickback, thd and idd benches started from a DC
+   operating point with hold high or low, which is not unique under hold
+   and in the thd bench was a transient one. They now start cold, with
+   every capacitor discharged, and release hold 25 us after the supply
+   passes 90 %, as the calibration does. The thd figure moved from 0.19 %
+   to 0.21 % at the slow corner. The old start left the off-bit trim
+   plates at 0.28 V, while after a cold start they float at 1.04 V (0.96
+   of vcm). The tone frequency and the
+   settling time do not account for the change (0.212 % with the old
+   tone, 0.210 % with 10 us more settling). The other figures moved by
+   less than 0.05 mV or 0.1 %.
+
+2.13 Integrator lead with the drawn core
+   With the extracted core in the whole IP, the band-pass centre gain rose
+   by 0.33 dB and Q from 2.12 to 2.24 at the fast corner (outputs bench,
+   code 24), and the gain error reached 1.10 dB, because the wiring adds
+   lag to the X followers. The lead resistors in front of the trim banks
+   were raised from 350 Ohm to 480 Ohm. The gain error is then 0.26 dB,
+   0.72 dB and 0.67 dB at tt, slow and fast. With about 610 Ohm the slow corner,
+   which has the least lag, went to 1.18 dB.
 
 3. Bias and comparator
 ----------------------
@@ -440,7 +525,7 @@ present circuit are those of run S6, given in the README.
    notch and gave a 16.9 dB notch at the fast corner on the core alone.
    Above the loads it gives 50 fF and 24.7 dB.
 
-6.13 Extracted core in the whole IP (open)
+6.13 Extracted core in the whole IP
    With the extracted core in the whole-IP benches, the outputs at code 24
    lose gain above 5 MHz and peak near 50 MHz (at the fast corner the
    notch falls to 0.65 at 20 MHz and rises to 0.81 at 50 MHz, and the
@@ -463,10 +548,84 @@ present circuit are those of run S6, given in the README.
    the bottom row and the tails sit two rows above, while pair B (and
    DDCC3's pair A) sit near the top of the block. Interleaving the pair
    trunks brought the gain error to 0.69 dB but kept the dip and the
-   peak. The fix is a floorplan with the tails and Rs beside each pair,
-   or a cell whose loop tolerates that capacitance. Until then the
-   whole-IP benches use the schematic core, and no CI bench measures the
-   X loop of the extracted cells.
+   peak. The third floorplan (note 6.14) puts the tails and Rs beside each
+   pair, and core_xloop holds the extracted loops in the core's own
+   configuration.
+
+6.14 Third floorplan, pair sections
+   Rs is now eight chained strips, so both of its ends lie on one side
+   (the cells have the chained form in the schematic too, with l = 22.78 um,
+   which keeps Rs at 175 kOhm at tt with the seven extra heads). Each input pair sits in a section: its tails and Rs in a
+   row drawn upside down under the pair and its Rs capacitor, with the
+   strips of both rows facing one channel. The pair-source nets stay on
+   that channel and have no trunk. Each pair-source node carries 26 fF to
+   27 fF of extracted capacitance, against 68 fF to 128 fF. About 10 fF of
+   that is the p-well's junction to the deep n-well and 2.8 fF lies across
+   Rs. The rest, 4 fF to 8 fF to vss and 5 fF to 7 fF to the fold, gate
+   and tail nets, is the devices' fringe and the channel's tracks. The
+   X loops of the extracted core hold 65.9 degrees or more at the three
+   corners (core_xloop), and the core is 0.209 mm2.
+
+6.15 Source net in the gate channel
+   The first sections still left 40 fF on each pair-source node. The dummy
+   fingers inside each isolated unit had their gates on the source, so
+   the source net also had a track in the gate channel and a trunk to
+   join it. The dummies now stand in p-wells of their own, tied to vdd in
+   the cell, at the ends of each A B B A group. Each unit's well lost two
+   fingers, so its junction to the deep n-well fell by about 5 fF.
+
+6.16 Stubs of two rows in one channel
+   Stubs of the two rows of a section met on one track 55 nm apart, or
+   passed each other, and gave 30 metal 1 and 2 via spacing errors. The
+   lower row of a section is shifted left until every such pair of stubs
+   is 0.46 um apart.
+
+6.17 Mirror node of ddcc_highpass
+   With the pair nets short, DDCC3 kept only 61.5 degrees at the slow
+   corner (69.9 on the schematic). Removing the wiring of one net at a
+   time from the extracted netlist gave 9.7 degrees back for the mirror
+   node (27 fF) and 2.3 for halving the pair nodes, and with the mirror
+   track lowered, 5.2 for halving the fold nodes. The mirror gates ran up
+   to a track above the 30 um degeneration strips of their own row. The mirror track now runs just above its devices, and
+   the fold, mirror and cascode rows lie next to each other with the long
+   resistors in the bottom row. The mirror node carries 11.6 fF and the
+   fold trunk 162 um instead of 308 um, and DDCC3 holds 64.5 degrees at
+   the slow corner.
+
+6.18 X nodes of the third floorplan
+   The first sections raised notch and all-pass to 57 fF and 46 fF. x and
+   z ran on neighbouring tracks, the load resistors made the load row
+   tall, and the all-pass track lay five tracks below the upper tier that
+   alone uses it. Signal tracks now get an empty track between them, x
+   has no neighbouring track or trunk, the trunk pitch is 1.4 um, the load
+   and fold-source resistors sit in the bottom row and the all-pass track
+   is the nearest to the upper tier. notch, allpass and highpass carry
+   45.6 fF, 34.6 fF and 38.5 fF.
+
+6.19 X loop taken at y1
+   For the low-offset ddcc, H/(1 - H) taken at y1 gave 59 degrees at the
+   slow corner, while a loop broken at the xm4 gate gave 85 degrees (5 uA
+   bias, schematic). y1 and x drive opposite sides of the fold, and above
+   the slow mirror's pole the common-mode part of the pair currents
+   reaches the drive node through fold_out alone, which a y1 drive counts
+   with the wrong sign. Taken at y2, the side of x, the estimate is within
+   1 to 5 degrees of the broken loop at the three corners, so core_xloop
+   drives y2 of each DDCC+. xloop still drives y1. For the installed ddcc
+   both agree within 3 degrees (DDCC1 reads 1 to 4 degrees lower in the
+   core, where it also drives DDCC3's y1 gate).
+
+6.20 Operating point of core_notch with the low-offset ddcc
+   With the low-offset ddcc, core_notch accepted no operating point at any
+   corner, on the schematic core as on the extracted one. Its DC equations
+   hold stable latched solutions with low-pass and band-pass near opposite
+   rails, and the core alone has no hold to keep the filter out of them.
+   The bench now has a hold of its own (two sources that tie low-pass and
+   band-pass to vcm while a bench signal is high and carry no current
+   otherwise) and the powered-up fallback of note 2.10. With the
+   low-offset ddcc it gave 26.9 dB, 22.0 dB and 32.8 dB at tt, slow and
+   fast on the schematic and 31.2 dB, 22.4 dB and 22.3 dB extracted, with
+   forcing currents of 0.44 nA or less. The installed ddcc takes the
+   normal path.
 
 7. Crossings
 ------------

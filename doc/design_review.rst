@@ -333,3 +333,91 @@ sqrt(2) larger than the allocation assumed. The budgets that held were the
 offset arithmetic (up to 3.6 mV sigma per ddcc meets the row), the
 cancellation of the signal-ground buffer's offset, Cx with 24/1 inputs and
 the single operating point of the resistor-ended bias replicas.
+
+6. Review of the power-up hold change
+-------------------------------------
+
+The redesigned ddcc settles its bias nodes 2 us to 3 us after its bias
+input appears, later than the top's 3 us release of low-pass and band-pass,
+so the hold was to stop unbiasing the three filter DDCC+ and only tie the
+two integrating nodes to vcm. Two smaller changes went with it: the PMOS
+fold cascodes with their bodies at VDD, and a retuned vcm damping network
+for the follower's margin. One reviewer who had no part in the changes
+reviewed them before they were built, by hand and with scratch transients
+and operating points at nominal corners without mismatch. The table below
+gives the findings. The changes were then built with the redesigned ddcc,
+which was not installed (design notes 2.5), so the hold and the damping
+network of the product are those reviewed in section 4, and the covering
+runs named below are the scratch runs of that build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With the filter DDCC+ biased during hold, the held operating point at
+       ss, 1.62 V, -40 C has vcm at 0.106 V, because the follower sources
+       about 48 uA while three DDCC+ with inputs below range sink up to
+       42 uA at each X and Z. The filter latched after release.
+     - serious
+     - The bias shorts stay, gated by hold and a low vcm (a detector with
+       0.16 V to 0.19 V of hysteresis), so the held solution with vcm
+       collapsed no longer exists at DC.
+     - Held operating point proper at tt, slow, fast and both RC
+       crossings. ``offset``, 50 samples through the cold start, none
+       latched.
+   * - G2
+     - vcm overshoots to 1.79 V (tt) and 1.97 V (fast) on 1 us to 2 us
+       ramps and settles 7.5 us to 10 us in.
+     - minor
+     - None while the hold lasts at least 25 us after the supply passes
+       90 %. The datasheet states that limit.
+     - Bench ``cal`` at every corner.
+   * - G3
+     - The held supply current equals the operating current (378 uA at tt
+       against 123 uA), and the inrush peak rises to 692 uA at tt.
+     - minor
+     - Documented.
+     - Row ``idd``.
+   * - G4
+     - The redesign draws 378 uA at tt against the 400 uA limit.
+     - moderate
+     - The fold-gate branch stays at 6 uA, since 2 uA to 4 uA left no
+       operating point at the slow corner, and the 22 uA margin is
+       accepted.
+     - ``idd``: 378 uA at tt.
+   * - G5
+     - The follower's loop in the IP falls to 49 degrees at tt, because the
+       mirror's doublet near 3 MHz sits on the damping network's pole and
+       zero. A shorter mirror would cost about 0.6 mV of offset per ddcc.
+     - serious
+     - Built instead: the damping resistor raised to 4.05 kOhm, which
+       gave 78 degrees at tt where 60 pF gave 59.9.
+     - ``xloop``: the follower in the IP at 78.3, 68.6 and 73.4 degrees
+       at tt, slow and fast.
+   * - G6
+     - The X loop crosses over at 23.5 MHz at tt, below the 45 MHz to
+       50 MHz of F5. The lag at 1 MHz is 1.17 degrees against 1.23 degrees
+       installed.
+     - moderate
+     - F5 is restated as the lag at 1 MHz.
+     - Not enough: the X follower peaks 8 % at 5.2 MHz, and ``function``
+       gave 1.09 dB at tt and 1.95 dB at fast, one of the reasons the
+       cell was not installed.
+   * - G7
+     - At the slow corner the pcas sink keeps 0.111 V against a 0.042 V
+       saturation voltage, and the fold sources 0.204 V against 0.118 V.
+     - minor
+     - None. The fast corner at 1.62 V is checked as well.
+     - Bench ``ddcc_range`` at every corner and the crossings.
+
+The budgets that held were the calibration time (the hold adds no delay
+before the SAR's first decision, so six decisions still end near 51 us),
+the 25 us hold against bias settling (at least 15 us to spare at every
+corner and ramp run), code 63 in reset (no step at release) and the fold
+stack's headroom at the slow corner with the cascode bodies at VDD.

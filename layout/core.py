@@ -17,8 +17,14 @@ DEVICES = OUT / "devices"
 # Device sizes
 # --------------------------------------------------------------------------
 # MOSFETs: generator, total width, length, units, fingers a unit. Devices of
-# one interdigitated group must have the same finger width.
-DDCC_MOSFETS = {
+# one group must have the same finger width. Resistors: kit width, body
+# length of one strip, strips in series. The strips are those of the
+# schematic, since the extracted netlist carries a head resistance for
+# every strip. MIM capacitors: width and length.
+#
+# ddcc_highpass has the devices of ddcc plus its compensation (xrz, xcc),
+# so the HIGHPASS tables with leave=COMPENSATION draw ddcc.
+HIGHPASS_MOSFETS = {
     "xmb":    ("nfet_01v8",  50,     2,     5, 2),
     "xmsb":   ("nfet_01v8",  20,     2,     2, 2),
     "xmspc":  ("nfet_01v8",  20,     2,     2, 2),
@@ -28,10 +34,10 @@ DDCC_MOSFETS = {
     "xncb":   ("nfet_01v8",  0.64,   0.5,   1, 1),
     "xppl":   ("pfet_01v8",  7.2,    2,     1, 2),
     "xnlb":   ("nfet_01v8",  3,      1,     1, 1),
-    "xmt1":   ("nfet_01v8",  40,     2,     4, 2),
-    "xmt2":   ("nfet_01v8",  40,     2,     4, 2),
-    "xmt3":   ("nfet_01v8",  40,     2,     4, 2),
-    "xmt4":   ("nfet_01v8",  40,     2,     4, 2),
+    "xmt1":   ("nfet_01v8",  40,     2,     2, 2),
+    "xmt2":   ("nfet_01v8",  40,     2,     2, 2),
+    "xmt3":   ("nfet_01v8",  40,     2,     2, 2),
+    "xmt4":   ("nfet_01v8",  40,     2,     2, 2),
     "xm1":    ("nfet_01v8",  24,     0.5,   2, 2),
     "xm2":    ("nfet_01v8",  24,     0.5,   2, 2),
     "xm3":    ("nfet_01v8",  24,     0.5,   2, 2),
@@ -52,36 +58,28 @@ DDCC_MOSFETS = {
     "xppz":   ("pfet_01v8",  90,     2,     2, 2),
 }
 
-# res_high_po: kit width, body length of one strip, strips in series. The
-# strips are those of the schematic, since the extracted netlist carries a
-# head resistance for every strip.
-DDCC_RESISTORS = {
+HIGHPASS_RESISTORS = {
     "xrpb":   ("1p41",  140.6,   1),
     "xrpc":   ("1p41",  140.6,   1),
     "xrpl":   ("1p41",  140.6,   1),
     "xrpcb":  ("0p35",  160,     1),
     "xrcb":   ("0p35",  215,     1),
-    "xrsa":   ("0p35",  189,     1),
-    "xrsb":   ("0p35",  189,     1),
+    "xrsa":   ("0p35",  22.78,   8),
+    "xrsb":   ("0p35",  22.78,   8),
     "xrfd":   ("2p85",  42.3,    1),
     "xrfo":   ("2p85",  42.3,    1),
     "xrmd":   ("1p41",  24.4,    1),
     "xrmo":   ("1p41",  24.4,    1),
     "xrpx":   ("2p85",  23.3,    1),
     "xrpz":   ("2p85",  23.3,    1),
-}
-
-# cap_mim_m3_1: width and length
-DDCC_CAPACITORS = {}
-
-# ddcc_highpass adds its compensation
-HIGHPASS_RESISTORS = {
-    **DDCC_RESISTORS,
     "xrz":    ("0p69",  32,      1),
 }
+
 HIGHPASS_CAPACITORS = {
     "xcc":    (11, 11),
 }
+
+COMPENSATION = ["xrz", "xcc"]
 
 # R1 and R2 in A B B A order, R3 beside them, all of one 5 kOhm strip
 CORE_RESISTORS = {
@@ -94,7 +92,7 @@ CORE_RESISTORS = {
 # Nets of the DDCC+ devices (drain gate source body, the two ends, or the
 # top and bottom plates)
 # --------------------------------------------------------------------------
-DDCC_NETS = {
+HIGHPASS_NETS = {
     "xmb":    ("ibias",       "ibias",   "vss",         "vss"),
     "xmsb":   ("pbias",       "ibias",   "vss",         "vss"),
     "xmspc":  ("pcas",        "ibias",   "vss",         "vss"),
@@ -139,13 +137,60 @@ DDCC_NETS = {
     "xrmo":   ("mo_deg",      "vss"),
     "xrpx":   ("vdd",         "x_load"),
     "xrpz":   ("vdd",         "z_load"),
-}
-
-HIGHPASS_NETS = {
-    **DDCC_NETS,
     "xrz":    ("drive",       "comp"),
     "xcc":    ("comp",        "vss"),
 }
+
+# --------------------------------------------------------------------------
+# Rows of one DDCC+, bottom up
+# --------------------------------------------------------------------------
+# Group kinds: res (strips side by side, the first end of each at the top),
+# res flipped (the second end at the top), res bare (no dummies), pair (two
+# devices in A B B A order), centroid (any count in common-centroid order),
+# comb (one diffusion around a shared source), single (a ring each),
+# isolated (A B B A units in p-wells of their own), mim, and mim below (both
+# plates to the channel under the row).
+#
+# A section is a row drawn upside down under a second row, so the strips of
+# both face one channel. Each input pair sits in a section with its tails,
+# Rs and Rs capacitor, so the pair-source nets never leave that channel.
+# Resistors that would make a row tall go to the bottom row, and the rows
+# of the fold, mirror and X stage follow the order of their nets, so that
+# every signal trunk spans as few rows as it can.
+DDCC_ROWS = [
+    [("res flipped", ["xrpx", "xrpz"]), ("res flipped", ["xrfd", "xrfo"]),
+     ("res flipped", ["xrpb", "xrpc", "xrpl"]), ("res flipped", ["xrpcb"]),
+     ("res", ["xrcb"]), ("res", ["xrmd", "xrmo"])],
+    [("single", ["xmb", "xmsb"]), ("comb", ["xmspc"]), ("single", ["xncb", "xnlb"])],
+    [("centroid", ["xppb", "xppc", "xppl"]), ("single", ["xppcb"])],
+    ("section", [("pair", ["xmt1", "xmt2"]), ("res flipped", ["xrsa"])],
+                [("isolated", ["xm1", "xm2"])]),
+    [("pair", ["xpfd", "xpfo"])],
+    [("pair", ["xnmd", "xnmo"])],
+    [("pair", ["xpcd", "xpco"])],
+    ("section", [("pair", ["xmt3", "xmt4"]), ("res flipped", ["xrsb"])],
+                [("isolated", ["xm3", "xm4"])]),
+    [("comb", ["xnl8", "xnl9"]), ("pair", ["xn8", "xn9"]), ("pair", ["xnc9", "xnc8"])],
+    [("pair", ["xppz", "xppx"])],
+]
+
+# y1 of DDCC3 is the notch node, so pair A goes on top next to the ports,
+# where the notch trunk is shortest.
+HIGHPASS_ROWS = [
+    [("res flipped", ["xrpx", "xrpz"]), ("res flipped", ["xrfd", "xrfo"]), ("res flipped", ["xrpb", "xrpc", "xrpl"]),
+     ("res flipped", ["xrpcb"]), ("res", ["xrcb"])],
+    [("centroid", ["xppb", "xppc", "xppl"]), ("single", ["xppcb", "xncb", "xnlb"])],
+    [("res bare", ["xrz"]), ("mim", ["xcc"]), ("res flipped", ["xrmd", "xrmo"]), ("comb", ["xmb", "xmsb", "xmspc"])],
+    [("pair", ["xpfd", "xpfo"])],
+    [("pair", ["xnmd", "xnmo"])],
+    [("pair", ["xpcd", "xpco"])],
+    ("section", [("comb", ["xmt3", "xmt4"]), ("res flipped", ["xrsb"])],
+                [("isolated", ["xm3", "xm4"])]),
+    [("comb", ["xnl8", "xnl9"]), ("pair", ["xn8", "xn9"]), ("pair", ["xnc9", "xnc8"])],
+    [("pair", ["xppz", "xppx"])],
+    ("section", [("comb", ["xmt1", "xmt2"]), ("res flipped", ["xrsa"])],
+                [("isolated", ["xm1", "xm2"])]),
+]
 
 DDCC_PORTS = ["y1", "y2", "y3", "x", "z", "ibias", "vdd", "vss"]
 
@@ -167,11 +212,18 @@ CORE_DDCC = [
 # the resistors.
 CORE_FLOORPLAN = [("xddcc1", "lower"), ("xddcc3", "lower mirrored"), ("xres", "upper centre"), ("xddcc2", "upper left")]
 # Core tracks from the lower tier up. A supply or bias track lies between
-# every two signal tracks, so that they do not couple.
-CORE_PORTS = ["highpass", "vss", "notch", "vdd", "allpass", "vcm", "lp", "ibias1", "bp", "ibias2", "vin", "ibias3"]
+# every two signal tracks, so that they do not couple. allpass reaches only
+# the upper tier, so its track is the nearest to it.
+CORE_PORTS = ["highpass", "vss", "notch", "ibias1", "lp", "vcm", "bp", "ibias3", "vin", "vdd", "allpass", "ibias2"]
 
 # Nets nearest the devices in every channel, so their stubs are the shortest
-QUIET_NETS = ["x", "y1", "y2", "y3", "pair_a1", "pair_a2", "pair_b1", "pair_b2", "fold_out", "fold_diode"]
+QUIET_NETS = ["x", "y1", "y2", "y3", "pair_a1", "pair_a2", "pair_b1", "pair_b2", "fold_out", "fold_diode", "mirror"]
+
+# Nets that get an empty track between them and each other
+SIGNAL_NETS = ["x", "z", "y1", "y2", "y3"]
+
+# Trunks with an empty column on each side
+ALONE_NETS = ["x", "fold_out", "fold_diode"]
 
 # Trunk order at a block's spine, from the rows outwards. Nets not listed follow.
 SPINE_ORDER = ["x", "z", "drive", "fold_out", "fold_diode", "pair_a1", "pair_a2", "pair_b1", "pair_b2",
@@ -210,7 +262,7 @@ PAD4         = 400      # met4 around a via3
 TRACK        = 320      # met2
 TRACK_PITCH  = 700
 TRUNK        = 400      # met3
-TRUNK_PITCH  = 2000
+TRUNK_PITCH  = 1400
 TRUNK_GAP    = 1500     # met3 end to end in one column
 CHANNEL_GAP  = 800      # ring edge to the first track
 CELL_GAP     = 1800     # between rings not shared, keeps n-wells 1.27 um apart
@@ -221,6 +273,7 @@ DNW_GAP      = 6600     # deep n-well spacing is 6.3 um
 WELL_GAP     = 500      # guard ring to n-well
 WELL_STRIP   = 1430     # n-well between two p-wells, as wide as the ring
 BLOCK_GAP    = 5000
+SECTION_SHIFT = 8000    # largest shift of a section's lower row
 CORE_TRACK_PITCH = 1400
 
 
@@ -337,10 +390,11 @@ class Cell:
 
     A MOSFET lists its strips from left to right and the gate of each finger,
     a resistor array the top and bottom net of each strip, a MIM its plates.
+    A tied cell has every terminal on its bulk net, joined inside the cell.
     """
 
     def __init__(self, name, generator, params, bulk, strips=(), gates=(), tops=(), bottoms=(),
-                 isolated=False, plates=None):
+                 isolated=False, plates=None, plates_below=False, tied=False):
         self.name = name
         self.generator = generator
         self.params = params
@@ -351,24 +405,26 @@ class Cell:
         self.bottoms = list(bottoms)
         self.isolated = isolated
         self.plates = plates
+        self.plates_below = plates_below
+        self.tied = tied
 
 
-def mos(generator, width, length, strips, gates, bulk, isolated=False):
+def mos(generator, width, length, strips, gates, bulk, isolated=False, tied=False):
     fingers = len(gates)
     if len(strips) != fingers + 1:
         raise ValueError(f"{fingers} fingers need {fingers + 1} strips")
     name = f"{generator[:4]}_w{width:g}_l{length:g}_nf{fingers}".replace(".", "p")
     params = f"w {width:g} l {length:g} nf {fingers} botc 0 viagl 100 viagr 100"
-    return Cell(name, generator, params, bulk, strips=strips, gates=gates, isolated=isolated)
+    return Cell(name, generator, params, bulk, strips=strips, gates=gates, isolated=isolated, tied=tied)
 
 
 class Circuit:
     """Sizes and nets of one DDCC+, and the cells that draw its groups."""
 
-    def __init__(self, mosfets, resistors, capacitors, nets):
-        self.mosfets = mosfets
-        self.resistors = resistors
-        self.capacitors = capacitors
+    def __init__(self, mosfets, resistors, capacitors, nets, leave=()):
+        self.mosfets = {device: size for device, size in mosfets.items() if device not in leave}
+        self.resistors = {device: size for device, size in resistors.items() if device not in leave}
+        self.capacitors = {device: size for device, size in capacitors.items() if device not in leave}
         self.nets = nets
 
     def finger(self, device):
@@ -433,16 +489,11 @@ class Circuit:
     def has(self, device):
         return device in self.mosfets or device in self.resistors or device in self.capacitors
 
-    def present(self, devices, leave=()):
-        return [device for device in devices if self.has(device) and device not in leave]
+    def present(self, devices):
+        return [device for device in devices if self.has(device)]
 
-    def resistor_groups(self, groups, dummies=True):
-        """A resistor group for each entry that is in the table, a list of names being one group."""
-        groups = [[group] if isinstance(group, str) else group for group in groups]
-        return [(self.resistor_group(self.present(group), dummies), False) for group in groups if self.present(group)]
-
-    def capacitor_cells(self, devices):
-        return [([self.capacitor(device)], False) for device in self.present(devices)]
+    def capacitor_cells(self, devices, below=False):
+        return [([self.capacitor(device, below)], False) for device in self.present(devices)]
 
     def matched(self, order, bulk):
         """One group of matched devices: a shared guard ring where every body is
@@ -456,20 +507,32 @@ class Circuit:
         return [([self.single(device)], False) for device in devices]
 
     def single(self, device):
+        """Every unit of a device as fingers of one cell."""
         generator, width, length = self.finger(device)
         drain, gate, source, body = self.nets[device]
-        fingers = self.mosfets[device][4]
+        fingers = self.units(device) * self.mosfets[device][4]
         strips = [source if k % 2 == 0 else drain for k in range(fingers + 1)]
         return mos(generator, width, length, strips, [gate] * fingers, body)
 
-    def isolated(self, device):
-        """A unit in its own p-well, which is the source, between two dummy fingers."""
-        generator, width, length = self.finger(device)
-        drain, gate, source, body = self.nets[device]
-        fingers = self.mosfets[device][4]
-        strips = [source] + [source if k % 2 == 0 else drain for k in range(fingers + 1)] + [source]
-        gates = [source] + [gate] * fingers + [source]
-        return mos(generator, width, length, strips, gates, body, isolated=True)
+    def isolated(self, order):
+        """Units in p-wells of their own, each well on its source, and a dummy unit at each end.
+
+        A p-well costs its junction to the deep n-well on the source, so the
+        dummies stand in wells of their own instead of inside the units. A
+        dummy is tied to vdd in the cell, as is the deep n-well around it.
+        """
+        generator, width, length = self.common_finger(order)
+        fingers = self.mosfets[order[0]][4]
+        if fingers % 2:
+            raise ValueError(f"{order[0]} needs an even finger count for its source on both ends")
+        dummy = mos(generator, width, length, ["vdd"] * (fingers + 1), ["vdd"] * fingers, "vdd", isolated=True,
+                    tied=True)
+        units = []
+        for device in order:
+            drain, gate, source, body = self.nets[device]
+            strips = [source if k % 2 == 0 else drain for k in range(fingers + 1)]
+            units.append(mos(generator, width, length, strips, [gate] * fingers, body, isolated=True))
+        return [dummy] + units + [dummy]
 
     def resistor_group(self, order, dummies=True, flip=False):
         """Strips side by side in one guard ring, a shorted dummy at each end.
@@ -497,10 +560,58 @@ class Circuit:
             ends = [end for device in order for end in chains[device]]
         return [resistor_array((kind, length), ends, dummies)]
 
-    def capacitor(self, device):
+    def capacitor(self, device, below=False):
         width, length = self.capacitors[device]
         name = f"mim_w{width:g}_l{length:g}".replace(".", "p")
-        return Cell(name, "cap_mim_m3_1", f"w {width:g} l {length:g}", None, plates=self.nets[device])
+        return Cell(name, "cap_mim_m3_1", f"w {width:g} l {length:g}", None, plates=self.nets[device],
+                    plates_below=below)
+
+    def ring_net(self, device):
+        return "vss" if self.mosfets[device][0].startswith("nfet") else "vdd"
+
+    def groups(self, specs):
+        """The groups of one row of the table, skipping devices the circuit lacks."""
+        row = []
+        for kind, devices in specs:
+            devices = self.present(devices)
+            if not devices:
+                continue
+            if kind == "res":
+                row.append((self.resistor_group(devices), False))
+            elif kind == "res flipped":
+                row.append((self.resistor_group(devices, flip=True), False))
+            elif kind == "res bare":
+                row.append((self.resistor_group(devices, dummies=False), False))
+            elif kind == "pair":
+                row.append(self.matched(self.abba(*devices), self.ring_net(devices[0])))
+            elif kind == "centroid":
+                row.append(self.matched(centroid({device: self.units(device) for device in devices}),
+                                        self.ring_net(devices[0])))
+            elif kind == "comb":
+                row.append((self.interdigitated(centroid({device: self.units(device) for device in devices}), "vss"), True))
+            elif kind == "single":
+                row += self.singles(devices)
+            elif kind == "isolated":
+                row.append((self.isolated(self.abba(*devices)), False))
+            elif kind in ("mim", "mim below"):
+                row += self.capacitor_cells(devices, below=kind == "mim below")
+            else:
+                raise ValueError(f"unknown group kind {kind}")
+        return row
+
+    def rows(self, table):
+        rows = []
+        for entry in table:
+            if isinstance(entry, tuple) and entry[0] == "section":
+                rows.append(Section(self.groups(entry[1]), self.groups(entry[2])))
+            else:
+                rows.append(self.groups(entry))
+        named = {device for entry in table for specs in (entry[1:] if isinstance(entry, tuple) else [entry])
+                 for _, devices in specs for device in devices}
+        missing = sorted((set(self.mosfets) | set(self.resistors) | set(self.capacitors)) - named)
+        if missing:
+            raise ValueError(f"no row places {', '.join(missing)}")
+        return [row for row in rows if row]
 
 
 def resistor_array(size, ends, dummies=True):
@@ -544,55 +655,25 @@ def centroid(counts):
     return left + middle + left[::-1]
 
 
-# --------------------------------------------------------------------------
-# Rows of one DDCC+
-# --------------------------------------------------------------------------
-def ddcc_rows(c, notch_input=False):
-    """Rows of one DDCC+ bottom up, each a list of (cells, rings shared) groups.
-
-    The long resistors stand in the bottom row, with the end on the device's
-    side at the top, and Rs ends on pair_a1 and pair_b1 there. The bias
-    devices follow, then the four tails, which share their source, halved
-    between two interdigitated rows with the bias mirrors, every half a
-    palindrome, so that each tail has its centroid in the middle. The X
-    node's rows (pair B, the X and Z cascodes, the loads) sit at the top
-    next to the ports. Where y1 is the notch node (notch_input), pair A
-    goes above the loads, which keeps the notch trunk short at the cost of
-    longer pair A wires. The notch depth at the fast corner follows the
-    notch node's capacitance closely.
-    """
-    tails = ["xmt1", "xmt2", "xmt3", "xmt4"]
-    lower = {device: c.units(device) // 2 for device in tails}
-    lower["xmb"] = c.units("xmb") - c.units("xmb") // 2
-    upper = {device: c.units(device) - lower[device] for device in tails}
-    upper.update({"xmb": c.units("xmb") // 2, "xmsb": c.units("xmsb"), "xmspc": c.units("xmspc")})
-    pair_a = [([c.isolated(device) for device in c.abba("xm1", "xm2")], False)]
-    rows = [
-        [(c.resistor_group(["xrpb", "xrpc", "xrpl"], flip=True), False), (c.resistor_group(["xrpcb"], flip=True), False),
-         (c.resistor_group(["xrcb"]), False), (c.resistor_group(["xrsa", "xrsb"]), False)],
-        [c.matched(["xppb", "xppc", "xppl"], "vdd")] + c.singles(["xppcb", "xncb", "xnlb"]),
-        [(c.interdigitated(centroid(lower), "vss"), True)],
-        [(c.interdigitated(centroid(upper), "vss"), True)],
-    ]
-    if not notch_input:
-        rows.append(pair_a)
-    rows += [
-        [(c.resistor_group(["xrfd", "xrfo"]), False), c.matched(c.abba("xpfd", "xpfo"), "vdd")],
-        [c.matched(c.abba("xpcd", "xpco"), "vdd")],
-        [(c.resistor_group(["xrmd", "xrmo"]), False), c.matched(c.abba("xnmd", "xnmo"), "vss")],
-        [c.matched(c.abba("xn8", "xn9"), "vss")] + c.resistor_groups(["xrz"], dummies=False) + c.capacitor_cells(["xcc"]),
-        [(c.interdigitated(centroid({"xnl8": c.units("xnl8"), "xnl9": c.units("xnl9")}), "vss"), True)],
-    ]
-    rows.append([([c.isolated(device) for device in c.abba("xm3", "xm4")], False)])
-    return rows + output_rows(c) + ([pair_a] if notch_input else [])
+def tiers(rows):
+    """Every row of a block with whether it is drawn upside down."""
+    for entry in rows:
+        if isinstance(entry, Section):
+            yield entry.below, True
+            yield entry.above, False
+        else:
+            yield entry, False
 
 
-def output_rows(c):
-    """The X and Z cascodes, then the loads, at the top."""
-    return [
-        [c.matched(c.abba("xnc8", "xnc9"), "vss")],
-        [(c.resistor_group(["xrpx", "xrpz"]), False), c.matched(c.abba("xppx", "xppz"), "vdd")],
-    ]
+class Section:
+    """Two rows around one channel, the lower one drawn upside down."""
+
+    def __init__(self, below, above):
+        self.below = below
+        self.above = above
+
+    def __bool__(self):
+        return bool(self.below or self.above)
 
 
 def resistor_rows():
@@ -615,10 +696,12 @@ class Block:
 
     def place(self, rows):
         """Rows bottom up, each ending at the same right edge next to the spine."""
-        widths = [self.arrange(row)[1] for row in rows]
-        self.right = max(widths)
-        for row, width in zip(rows, widths):
-            self.place_row(row, self.right - width)
+        self.right = max(self.arrange(row)[1] for row, _ in tiers(rows))
+        for entry in rows:
+            if isinstance(entry, Section):
+                self.place_tiers([(entry.below, True), (entry.above, False)])
+            else:
+                self.place_tiers([(entry, False)])
 
     def arrange(self, row):
         """x of every cell in a row of groups, and the row's width."""
@@ -645,103 +728,203 @@ class Block:
         cell, device, x = positions[-1]
         return positions, x + device.ring.right + (WELL_MARGIN if cell.isolated else 0)
 
-    def place_row(self, row, offset):
-        positions, _ = self.arrange(row)
-        jumpers = links([cell for cell, _, _ in positions], self.port_names)
-        lower, upper = [], []
-        for cell, _, _ in positions:
-            bottom_nets = cell.strips + cell.bottoms + ([cell.bulk] if cell.isolated else [])
-            top_nets = cell.gates + cell.tops + ([cell.bulk] if cell.bulk and not cell.isolated else [])
-            if cell.plates:
-                top_nets.append(cell.plates[0])
-                bottom_nets.append(cell.plates[1])
-            bottom_nets = [net for net in bottom_nets if net not in jumpers]
-            top_nets = [net for net in top_nets if net not in jumpers]
-            if cell.isolated:
-                top_nets.append("vdd")
-            lower += [net for net in bottom_nets if net not in lower]
-            upper += [net for net in top_nets if net not in upper]
+    def place_tiers(self, stack):
+        """Rows stacked bottom up with one channel of tracks below, between and above them.
+
+        A cell's strips face the channel below it, or the one above in a row
+        drawn upside down, and its gates and guard ring tap face the other.
+        Nets of one row only run nearest that row, quiet nets first.
+        """
+        sides = []
+        channels = [([], []) for _ in range(len(stack) + 1)]     # nets from the row below, from the row above
+        for index, (row, flipped) in enumerate(stack):
+            positions, width = self.arrange(row)
+            jumpers = links([cell for cell, _, _ in positions], self.port_names)
+            for cell, _, _ in positions:
+                if cell.tied:
+                    channels[index + (0 if flipped else 1)][1 if flipped else 0].append(cell.bulk)
+                    continue
+                strip_side = cell.strips + cell.bottoms + ([cell.bulk] if cell.isolated else [])
+                gate_side = cell.gates + cell.tops + ([cell.bulk] if cell.bulk and not cell.isolated else [])
+                if cell.plates:
+                    strip_side.append(cell.plates[1])
+                    (strip_side if cell.plates_below else gate_side).append(cell.plates[0])
+                if cell.isolated:
+                    if flipped:
+                        sys.exit(f"{cell.name}: isolated cells need their n-tap above the row")
+                    gate_side.append("vdd")
+                down, up = (gate_side, strip_side) if flipped else (strip_side, gate_side)
+                channels[index][1].extend(net for net in down if net not in jumpers)
+                channels[index + 1][0].extend(net for net in up if net not in jumpers)
+            margin = max([WELL_MARGIN if cell.isolated else CAP_MARGIN if cell.plates else 0
+                          for cell, _, _ in positions])
+            sides.append((row, flipped, positions, self.right - width, jumpers, margin))
+
         quiet = lambda net: QUIET_NETS.index(net) if net in QUIET_NETS else len(QUIET_NETS)
-        lower.sort(key=quiet)
-        upper.sort(key=quiet)
+        orders = []
+        for below, above in channels:
+            below, above = list(dict.fromkeys(below)), list(dict.fromkeys(above))
+            # Nets of both rows that are not quiet run with those of the lower
+            # row, so the quiet ones have no neighbour but each other.
+            lower = sorted((net for net in below if net not in above or net not in QUIET_NETS), key=quiet)
+            shared = sorted((net for net in below if net in above and net in QUIET_NETS), key=quiet)
+            upper = sorted((net for net in above if net not in below), key=quiet, reverse=True)
+            # an empty track on each side of the nets that both rows share
+            # keeps them apart from the others
+            if shared:
+                shared = ([None] if lower else []) + shared + ([None] if upper else [])
+            order = lower + shared + upper
+            # two signal tracks never run side by side, and x has no neighbour
+            for k in range(len(order) - 1, 0, -1):
+                if (order[k] in SIGNAL_NETS and order[k - 1] in SIGNAL_NETS
+                        or "x" in (order[k], order[k - 1]) and None not in (order[k], order[k - 1])):
+                    order.insert(k, None)
+            orders.append(order)
 
-        margin = max([WELL_MARGIN if cell.isolated else CAP_MARGIN if cell.plates else 0 for cell, _, _ in positions])
-        bottom = self.y + CHANNEL_GAP + TRACK_PITCH * len(lower) + margin
+        track_y = [{} for _ in channels]
+        y = self.y + TRACK_PITCH * len(orders[0]) + CHANNEL_GAP
+        for k, net in enumerate(orders[0]):
+            if net:
+                track_y[0][net] = self.y + TRACK_PITCH * (k + 1)
         placed = []
-        for cell, device, x in positions:
-            terminals = (len(cell.strips), len(cell.gates), len(cell.tops), len(cell.bottoms))
-            drawn = (0, 0, 0, 0) if cell.plates else (
-                len(device.strips) if cell.strips else 0, len(device.gates) if cell.gates else 0,
-                len(device.top_pads) if cell.tops else 0, len(device.bottom_pads) if cell.bottoms else 0)
-            if terminals != drawn:
-                sys.exit(f"{cell.name}: the generator drew {drawn} terminals, the row wires {terminals}")
-            x += offset
-            y = bottom - device.ring.bottom
-            self.cell.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(x, y)))
-            placed.append((cell, device, x, y))
+        top = y
+        for index, (row, flipped, positions, offset, jumpers, margin) in enumerate(sides):
+            bottom = y + margin
+            height = max(device.ring.height() for _, device, _ in positions)
+            cells = []
+            for cell, device, x in positions:
+                terminals = (len(cell.strips), len(cell.gates), len(cell.tops), len(cell.bottoms))
+                drawn = (0, 0, 0, 0) if cell.plates else (
+                    len(device.strips) if cell.strips else 0, len(device.gates) if cell.gates else 0,
+                    len(device.top_pads) if cell.tops else 0, len(device.bottom_pads) if cell.bottoms else 0)
+                if terminals != drawn:
+                    sys.exit(f"{cell.name}: the generator drew {drawn} terminals, the row wires {terminals}")
+                if flipped:
+                    trans = db.Trans(db.Trans.M0, x + offset, bottom + height + device.ring.bottom)
+                else:
+                    trans = db.Trans(x + offset, bottom - device.ring.bottom)
+                cells.append((cell, device, trans))
+            top = max((trans * device.ring).top for _, device, trans in cells)
+            placed.append((row, flipped, cells, jumpers, margin, top))
+            start = top + margin + CHANNEL_GAP
+            following = orders[index + 1]
+            for k, net in enumerate(following):
+                if net:
+                    track_y[index + 1][net] = start + TRACK_PITCH * k
+            y = start + TRACK_PITCH * (len(following) - 1) + CHANNEL_GAP if following else start
 
-        top = max(y + device.ring.top for _, device, _, y in placed)
-        lower_y = {net: bottom - margin - CHANNEL_GAP - TRACK_PITCH * k for k, net in enumerate(lower)}
-
-        # A quiet gate net whose devices are lower than the row runs just
+        # A quiet gate net whose devices are lower than the top row runs just
         # above them, over the taller cells on m2, instead of up long stubs.
-        heights = {}
-        for cell, device, x, y in placed:
-            for net in cell.gates + cell.tops:
-                lift = y + device.ring.top + (WELL_MARGIN if cell.isolated else 0)
-                heights[net] = max(heights.get(net, lift), lift)
-        local = [net for net in upper if net in QUIET_NETS and heights.get(net, top) < top - um(3)]
-        upper = [net for net in upper if net not in local]
-        upper_y = {net: top + margin + CHANNEL_GAP + TRACK_PITCH * k for k, net in enumerate(upper)}
-        for k, net in enumerate(local):
-            upper_y[net] = max(heights[net] for net in local) + CHANNEL_GAP + 2 * TRACK_PITCH * k
+        row, flipped, cells, jumpers, margin, top = placed[-1]
+        if not flipped:
+            heights = {}
+            for cell, device, trans in cells:
+                for net in cell.gates + cell.tops:
+                    lift = (trans * device.ring).top + (WELL_MARGIN if cell.isolated else 0)
+                    heights[net] = max(heights.get(net, lift), lift)
+            local = [net for net in orders[-1] if net in QUIET_NETS and heights.get(net, top) < top - um(3)]
+            upper = [net for net in orders[-1] if net not in local]
+            for k, net in enumerate(upper):
+                if net:
+                    track_y[-1][net] = top + margin + CHANNEL_GAP + TRACK_PITCH * k
+            for k, net in enumerate(local):
+                track_y[-1][net] = max(heights[net] for net in local) + CHANNEL_GAP + 2 * TRACK_PITCH * k
+            self.y = top + margin + CHANNEL_GAP + TRACK_PITCH * len(upper) + ROW_GAP
+        else:
+            self.y = top + margin + CHANNEL_GAP + TRACK_PITCH * len(orders[-1]) + ROW_GAP
 
-        for cells, _ in row:
-            rings = [device.ring.moved(db.Vector(x, y)) for cell, device, x, y in placed if cell in cells and cell.isolated]
-            if rings:
-                self.isolate(rings, upper_y["vdd"])
+        tracks = [((track_y[index + 1], track_y[index]) if flipped else (track_y[index], track_y[index + 1]))
+                  for index, (_, flipped, _, _, _, _) in enumerate(placed)]
+        if len(placed) == 2 and placed[0][1]:
+            self.clear_stubs(placed, tracks)
 
+        for (row, flipped, cells, jumpers, margin, top), (strip_y, gate_y) in zip(placed, tracks):
+            for cell, device, trans in cells:
+                self.cell.insert(db.CellInstArray(device.cell.cell_index(), trans))
+            for groups, _ in row:
+                rings = [trans * device.ring for cell, device, trans in cells if cell in groups and cell.isolated]
+                if rings:
+                    self.isolate(rings, gate_y["vdd"])
+            for cell, device, trans in cells:
+                if cell.plates:
+                    top_y = strip_y if cell.plates_below else gate_y
+                    self.capacitor(device, trans, top_y[cell.plates[0]], strip_y[cell.plates[1]], cell.plates)
+            stubs, jumps, patches = self.connections(row, cells, jumpers, strip_y, gate_y)
+            for shape, track, net in stubs:
+                self.tap(shape, track, net)
+            for left, middle, right in jumps:
+                box(self.cell, MET1, left, middle - JUMPER // 2, right, middle + JUMPER // 2)
+            for patch in patches:
+                box(self.cell, MET1, patch.left, patch.bottom, patch.right, patch.top)
+
+    def connections(self, row, cells, jumpers, strip_y, gate_y):
+        """Stubs (terminal, track, net), head jumpers (x, y, x) and met1 patches of one row."""
+        stubs, jumps, patches = [], [], []
         tapped = set()
-        for cell, device, x, y in placed:
+        for cell, device, trans in cells:
             if cell.plates:
-                self.capacitor(device, x, y, upper_y[cell.plates[0]], lower_y[cell.plates[1]], cell.plates)
+                continue
+            if cell.tied:
+                # every gate pad to the strips on both sides, the first strip to the ring
+                for pad, left, right in zip(device.gates, device.strips, device.strips[1:]):
+                    patches.append(trans * db.Box(left.left, left.top - 200, right.right, pad.top))
+                side, first = device.left_side, device.strips[0]
+                patches.append(trans * db.Box(side.left, first.top - 200, first.right, first.top))
+                stubs.append((trans * side, gate_y[cell.bulk], cell.bulk))
                 continue
             for net, strip in zip(cell.strips, device.strips):
-                self.stub(x + strip.center().x, y + strip.bottom, lower_y[net], net)
+                stubs.append((trans * strip, strip_y[net], net))
             for net, pad in zip(cell.gates, device.gates):
-                self.stub(x + pad.center().x, y + pad.top, upper_y[net], net)
-            for nets, pads, track_y, side in ((cell.tops, device.top_pads, upper_y, 1),
-                                              (cell.bottoms, device.bottom_pads, lower_y, -1)):
+                stubs.append((trans * pad, gate_y[net], net))
+            for nets, pads, track in ((cell.tops, device.top_pads, gate_y), (cell.bottoms, device.bottom_pads, strip_y)):
                 for k, (net, pad) in enumerate(zip(nets, pads)):
-                    pad = pad.moved(db.Vector(x, y))
                     if net not in jumpers:
-                        self.stub(pad.center().x, pad.top if side > 0 else pad.bottom, track_y[net], net)
+                        stubs.append((trans * pad, track[net], net))
                     elif k + 1 < len(nets) and nets[k + 1] == net:
-                        following = pads[k + 1].moved(db.Vector(x, y))
-                        middle = pad.center().y // 10 * 10
-                        box(self.cell, MET1, pad.center().x // 10 * 10, middle - JUMPER // 2,
-                            following.center().x // 10 * 10, middle + JUMPER // 2)
+                        first, second = (trans * pad).center(), (trans * pads[k + 1]).center()
+                        jumps.append((first.x // 10 * 10, first.y // 10 * 10, second.x // 10 * 10))
             # one tap for each group of shared guard rings
-            group = next(index for index, (cells, _) in enumerate(row) if cell in cells)
+            group = next(index for index, (groups, _) in enumerate(row) if cell in groups)
             shared = row[group][1] and not cell.isolated
             if not shared or group not in tapped:
-                side = device.left_side
-                if cell.isolated:
-                    self.stub(x + side.center().x, y + side.bottom, lower_y[cell.bulk], cell.bulk)
-                else:
-                    self.stub(x + side.center().x, y + side.top, upper_y[cell.bulk], cell.bulk)
+                stubs.append((trans * device.left_side, (strip_y if cell.isolated else gate_y)[cell.bulk], cell.bulk))
                 tapped.add(group)
+        return stubs, jumps, patches
 
-        self.y = top + margin + CHANNEL_GAP + TRACK_PITCH * len(upper) + ROW_GAP
+    def clear_stubs(self, placed, tracks):
+        """Shift the upside-down row of a section left until its stubs clear those of the row above.
+
+        Stubs of the two rows meet in the shared channel, and two that pass
+        or end on one track need 0.46 um between their centres for the
+        via pads.
+        """
+        (below, _, below_cells, below_jumpers, _, _), (above, _, above_cells, above_jumpers, _, _) = placed
+        channel_y = set(tracks[0][0].values())
+        lower = [(shape.center().x, track) for shape, track, _ in
+                 self.connections(below, below_cells, below_jumpers, *tracks[0])[0] if track in channel_y]
+        upper = [(shape.center().x, track) for shape, track, _ in
+                 self.connections(above, above_cells, above_jumpers, *tracks[1])[0] if track in channel_y]
+        for shift in range(0, SECTION_SHIFT, 10):
+            if all(abs(x - shift - other) >= PAD1 + 140 or track < other_track
+                   for x, track in lower for other, other_track in upper):
+                break
+        else:
+            sys.exit(f"{self.cell.name}: no shift clears the stubs of a section")
+        placed[0] = placed[0][:2] + ([(cell, device, db.Trans(-shift, 0) * trans) for cell, device, trans in below_cells],) + placed[0][3:]
+
+    def tap(self, shape, track_y, net):
+        """A stub from the edge of a terminal that faces its track."""
+        x = shape.center().x
+        self.stub(x, shape.top if track_y > shape.top else shape.bottom, track_y, net)
 
     def stub(self, x, y, track_y, net):
         stub(self.cell, x, y, track_y)
         self.taps.append((net, x, track_y))
 
-    def capacitor(self, device, x, y, top_y, bottom_y, nets):
+    def capacitor(self, device, trans, top_y, bottom_y, nets):
         """Each plate on met4 to a via3 and via2 stack on its track."""
-        plate = device.top_plate.moved(db.Vector(x, y))
-        strip = device.bottom_plate.moved(db.Vector(x, y))
+        plate = trans * device.top_plate
+        strip = trans * device.bottom_plate
         for shape, track_y, net in ((plate, top_y, nets[0]), (strip, bottom_y, nets[1])):
             cx = shape.center().x // 10 * 10
             # the strap's end lies on the grid and inside the plate
@@ -797,8 +980,9 @@ class Block:
         local = [net for net, ys in rows_of.items() if len(ys) == 1 and net not in ports]
 
         # Signal nets take the columns nearest the rows, so their tracks are
-        # the shortest. Nets whose spans do not overlap share a column, and
-        # two signal ports never run side by side.
+        # the shortest. Nets whose spans do not overlap share a column, two
+        # signal ports never run side by side, and x and the fold nodes have
+        # no neighbour.
         nets = [net for net in rows_of if net not in local]
         nets = sorted(nets, key=lambda net: SPINE_ORDER.index(net) if net in SPINE_ORDER else len(SPINE_ORDER))
         spans = {net: (min(rows_of[net]), self.y if net in ports else max(rows_of[net])) for net in nets}
@@ -806,18 +990,19 @@ class Block:
         columns = []
         column_of = {}
 
-        def clear(k, net, neighbours):
+        def clear(k, net):
             low, high = spans[net]
-            for j in (k - 1, k, k + 1) if neighbours else (k,):
+            for j in (k - 1, k, k + 1):
                 for other in columns[j] if 0 <= j < len(columns) else []:
                     other_low, other_high = spans[other]
-                    if (j == k or other in signal) and not (high + TRUNK_GAP < other_low or low - TRUNK_GAP > other_high):
+                    apart = j == k or net in signal and other in signal or net in ALONE_NETS or other in ALONE_NETS
+                    if apart and not (high + TRUNK_GAP < other_low or low - TRUNK_GAP > other_high):
                         return False
             return True
 
         for net in nets:
             k = 0
-            while not clear(k, net, net in signal):
+            while not clear(k, net):
                 k += 1
             while len(columns) <= k:
                 columns.append([])
@@ -849,9 +1034,9 @@ class Block:
 # Build
 # --------------------------------------------------------------------------
 def block_rows():
-    ddcc = Circuit(DDCC_MOSFETS, DDCC_RESISTORS, DDCC_CAPACITORS, DDCC_NETS)
-    highpass = Circuit(DDCC_MOSFETS, HIGHPASS_RESISTORS, HIGHPASS_CAPACITORS, HIGHPASS_NETS)
-    return {"ddcc": ddcc_rows(ddcc), "ddcc_highpass": ddcc_rows(highpass, notch_input=True),
+    ddcc = Circuit(HIGHPASS_MOSFETS, HIGHPASS_RESISTORS, HIGHPASS_CAPACITORS, HIGHPASS_NETS, leave=COMPENSATION)
+    highpass = Circuit(HIGHPASS_MOSFETS, HIGHPASS_RESISTORS, HIGHPASS_CAPACITORS, HIGHPASS_NETS)
+    return {"ddcc": ddcc.rows(DDCC_ROWS), "ddcc_highpass": highpass.rows(HIGHPASS_ROWS),
             "core_resistors": resistor_rows()}
 
 
@@ -860,7 +1045,7 @@ def draw_blocks(names, labels, blocks_of=None):
     every = block_rows()
     requests = {}
     for name in names:
-        for row in every[name]:
+        for row, _ in tiers(every[name]):
             for cells, _ in row:
                 for cell in cells:
                     requests[cell.name] = (cell.generator, cell.params)
@@ -888,7 +1073,7 @@ def clear_shift(placed, trans, block, nets, track_y, signs=(1, -1)):
     lower = [(point.x, track_y[ports[port]]) for placed_trans, placed_block, ports in placed
              for port, point in ((port, placed_trans * db.Point(*xy)) for port, xy in placed_block.ports.items())
              if point.y < floor]
-    for step in range(0, 4 * TRUNK_PITCH, 10):
+    for step in range(0, 10 * TRUNK_PITCH, 10):
         for shift in (step * sign for sign in signs):
             if all(abs(x + shift - other) >= TRUNK + 400 or other_y < y
                    for x, y in upper for other, other_y in lower):
