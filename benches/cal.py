@@ -27,6 +27,7 @@ STROBES = int(QUIET_US - 3)
 CIRCUIT = f"""
 .include "{os.environ['SIGNOFF_HEADER']}"
 .include "{os.environ['SIGNOFF_NETLIST']}"
+.include "{ROOT}/cells/core.spice"
 .include "{ROOT}/cells/aldquad.spice"
 
 xdut      vin notch allpass lowpass bandpass highpass vcm strobe cmp
@@ -51,7 +52,7 @@ cband     bandpass  0  50f
 # so the power-up state of the filter is part of the calibration. After the
 # window, tone and strobe stop at a whole tone period and the filter
 # settles, so the levels at the end are those of the calibrated filter at
-# rest. The final AC run is forced to them.
+# rest. The AC deck forces them when its own operating point is rejected.
 TRANSIENT = f"""cal  aldquad calibration from power-up
 {CIRCUIT}
 vsupply   vdd      0      pwl(0 0 {RAMP_US}u {VDD})
@@ -121,14 +122,14 @@ echo "bandpass_drift = $&drift"
 # on the five filter nodes and, if clipped, found again without gmin
 # stepping. A search step still clipped then is counted.
 #
-# The final AC run is made at the state the calibration reached. The DC
-# equations also hold half-latched solutions with every filter node within
-# 0.25 V of vcm, so low-pass and band-pass are forced at DC, through chokes
-# that stay above 0.6 TOhm across the sweep, to the levels at rest at the
-# end of the calibration transient. The forced point is accepted only when
-# both forcing currents stay below 100 nA, so that it solves the unforced
-# circuit, and when it is no transient operating point (the marker source
-# reads 1 there). Only an accepted point goes to op.txt for the post script.
+# The final AC run also rejects a transient operating point, which ngspice
+# takes when gmin and source stepping both fail and which need not solve
+# the DC equations (the marker source reads 1 there). When both tries are
+# rejected, low-pass and band-pass are forced at DC, through chokes that
+# stay above 0.6 TOhm across the sweep, to the levels at rest at the end of
+# the calibration transient. The forced point is accepted only when both
+# forcing currents stay below 100 nA, so that it solves the unforced
+# circuit. Only an accepted point goes to op.txt for the post script.
 CLIPPED = " or ".join(f"(abs(v({node}) - v(vcm)) gt 0.25)" for node in post.OUTPUTS)
 REJECTED = f"(v(marker) gt 0.5) or {CLIPPED}"
 
@@ -195,28 +196,41 @@ print const.ideal_code
 print const.clipped_steps
 {final}
 reset
-
-* Final AC at the levels at rest
-alter rforcelp = 1
-alter rforcebp = 1
-option gminsteps=1
 ac dec 200 100k 10meg
-set forced = $curplot
+wrdata cal_ac.txt v(bandpass) v(vin) v(vcm)
 setplot previous
-let force_lp = i(vforcelp)
-let force_bp = i(vforcebp)
-echo "levels at rest: lowpass {lowpass_up} V, bandpass {bandpass_up} V"
-echo "drift over the last 2 us: lowpass {lowpass_drift} V, bandpass {bandpass_drift} V"
-echo "forcing currents: lowpass $&force_lp A, bandpass $&force_bp A"
 let rejected = {rejected}
-+ or (abs(v(lowpass) - {lowpass_up}) gt 1m) or (abs(v(bandpass) - {bandpass_up}) gt 1m)
-+ or (abs(force_lp) ge 100n) or (abs(force_bp) ge 100n)
 if rejected
-  echo "error: the forced operating point is rejected"
-else
-  setplot $forced
+  option gminsteps=0
+  ac dec 200 100k 10meg
   wrdata cal_ac.txt v(bandpass) v(vin) v(vcm)
   setplot previous
+  let rejected = {rejected}
+end
+
+* Forced fallback
+if rejected
+  alter rforcelp = 1
+  alter rforcebp = 1
+  option gminsteps=1
+  ac dec 200 100k 10meg
+  set forced = $curplot
+  setplot previous
+  let force_lp = i(vforcelp)
+  let force_bp = i(vforcebp)
+  echo "levels at rest: lowpass {lowpass_up} V, bandpass {bandpass_up} V"
+  echo "drift over the last 2 us: lowpass {lowpass_drift} V, bandpass {bandpass_drift} V"
+  echo "forcing currents: lowpass $&force_lp A, bandpass $&force_bp A"
+  let rejected = {rejected}
+  + or (abs(v(lowpass) - {lowpass_up}) gt 1m) or (abs(v(bandpass) - {bandpass_up}) gt 1m)
+  + or (abs(force_lp) ge 100n) or (abs(force_bp) ge 100n)
+  if rejected
+    echo "error: the forced operating point is rejected"
+  else
+    setplot $forced
+    wrdata cal_ac.txt v(bandpass) v(vin) v(vcm)
+    setplot previous
+  end
 end
 
 if rejected
