@@ -281,17 +281,20 @@ present circuit are those of run S6, given in the README.
    measured, ten of them through the fallback, and the worst gave 25.1 dB
    (sample 21).
 
-   With the extracted core, two samples still failed on the normal path.
-   In one, gmin stepping reached a half-latched solution with low-pass
-   and band-pass about 0.2 V either side of vcm, inside the 0.25 V window
-   but without a notch. The bench therefore no longer tries the DC
-   equations first, and every sample runs its AC at the forced powered-up
-   point. In sample 44 the filter latched during that cold start itself
-   (low-pass 0.14 V, band-pass 1.80 V), and with the release delay of the
-   top doubled it latched the same way, so bias settling is not the cause.
-   The other 49 samples gave 22.0 dB or more. A filter that can settle on
-   a stable latch from its own power-up needs a circuit that removes or
-   releases the latch, and the row stays listed until it has one.
+   With the extracted core in a scratch configuration, two samples still
+   failed on the normal path. In one, gmin stepping reached a half-latched
+   solution with low-pass and band-pass about 0.2 V either side of vcm,
+   inside the 0.25 V window but without a notch. The bench therefore no
+   longer tries the DC equations first, and every sample runs its AC at
+   the forced powered-up point. In the other (sample 44 there) the filter
+   latched during that cold start itself (low-pass 0.14 V, band-pass
+   1.80 V), and with the release delay of the top doubled it latched the
+   same way, so bias settling is not the cause. On the schematic core, with
+   Rs drawn as eight strips (note 6.14), sample 31 latches at power-up in
+   the same way (low-pass 1.64 V, band-pass 0.13 V), and the other 49
+   samples give 25.2 dB or more. A filter that can settle on a stable latch
+   from its own power-up needs a circuit that removes or releases the
+   latch, and the row stays listed until it has one.
 
 2.11 Transient operating points in the other benches
    The marker of note 2.10 found the same fault in two more benches. At
@@ -324,10 +327,12 @@ present circuit are those of run S6, given in the README.
    With the extracted core in the whole IP, the band-pass centre gain rose
    by 0.33 dB and Q from 2.12 to 2.24 at the fast corner (outputs bench,
    code 24), and the gain error reached 1.10 dB, because the wiring adds
-   lag to the X followers. The lead resistors in front of the trim banks
-   were raised from 350 Ohm to 480 Ohm. The gain error is then 0.26 dB,
-   0.72 dB and 0.67 dB at tt, slow and fast. With about 610 Ohm the slow corner,
-   which has the least lag, went to 1.18 dB.
+   lag to the X followers. With lead resistors of 480 Ohm instead of
+   350 Ohm in front of the trim banks the gain error was 0.26 dB, 0.72 dB
+   and 0.67 dB at tt, slow and fast, and with about 610 Ohm the slow
+   corner, which has the least lag, went to 1.18 dB. The whole-IP benches
+   went back to the schematic core (note 6.21), and the lead with them to
+   350 Ohm.
 
 3. Bias and comparator
 ----------------------
@@ -550,7 +555,7 @@ present circuit are those of run S6, given in the README.
    trunks brought the gain error to 0.69 dB but kept the dip and the
    peak. The third floorplan (note 6.14) puts the tails and Rs beside each
    pair, and core_xloop holds the extracted loops in the core's own
-   configuration.
+   configuration. The whole IP on that core is the subject of note 6.21.
 
 6.14 Third floorplan, pair sections
    Rs is now eight chained strips, so both of its ends lie on one side
@@ -626,6 +631,22 @@ present circuit are those of run S6, given in the README.
    fast on the schematic and 31.2 dB, 22.4 dB and 22.3 dB extracted, with
    forcing currents of 0.44 nA or less. The installed ddcc takes the
    normal path.
+
+6.21 Whole IP on the third floorplan (open)
+   With the redrawn core listed in the whole-IP configuration and the
+   480 Ohm leads of note 2.13, the X loops in the IP held 76.9, 69.9 and
+   72.8 degrees (xloop) and the calibration reached 1.017 MHz, 1.016 MHz
+   and 1.014 MHz with Q of 2.05, 2.00 and 2.08 at tt, slow and fast. The
+   full sign-off of that commit (c284b38, run S7) then failed three ways.
+   After the overload burst at the slow corner the filter stayed on its
+   stable latch (recovery 0.003), at the slow corner the filter drifted
+   onto the latch after the calibration's tone and strobe stopped
+   (low-pass 0.13 V, band-pass at VDD), so the final AC had no accepted
+   operating point, and 2 of the 50 offset samples latched at power-up
+   (phase error 1.50 rad at 3 sigma). The whole-IP benches therefore went
+   back to the schematic core. The cause is the stable latch of note 2.10,
+   which the drawn core's extra lag and capacitance make easier to reach,
+   and the fix is the same circuit that removes or releases the latch.
 
 7. Crossings
 ------------
