@@ -41,7 +41,7 @@ in a fresh clone of commit bb9271c of 2026-12-25 (empty HOME, CI=true),
 which ran `signoff run` on signoff/aldquad.toml and signoff/core.toml, and
 the per-corner figures of the own benches come from its logs. Run B1 is
 `signoff sim signoff/aldquad.toml BENCH --corner C` of the same day on the
-cells of an earlier commit (1c9bbe4). The whole-IP figures are simulations
+cells of commit 65de131, before Rs was split into strips. The whole-IP figures are simulations
 of the schematic transistor netlists. The core is drawn, and its own rows
 are simulated on the extracted layout. The whole-IP benches do not use the
 extracted core yet, for the reason that doc/design_notes.rst gives in
