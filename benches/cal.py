@@ -108,6 +108,8 @@ let level = v(bandpass)[last]
 echo "bandpass_up = $&level"
 let drift = vecmax((time ge {STOP_US - 2}u) * abs(v(bandpass) - level))
 echo "bandpass_drift = $&drift"
+let level = v(vcm)[last]
+echo "vcm_up = $&level"
 .endc
 .end
 """
@@ -125,10 +127,10 @@ echo "bandpass_drift = $&drift"
 # The final AC run also rejects a transient operating point, which ngspice
 # takes when gmin and source stepping both fail and which need not solve
 # the DC equations (the marker source reads 1 there). When both tries are
-# rejected, low-pass and band-pass are forced at DC, through chokes that
-# stay above 0.6 TOhm across the sweep, to the levels at rest at the end of
-# the calibration transient. The forced point is accepted only when both
-# forcing currents stay below 100 nA, so that it solves the unforced
+# rejected, low-pass, band-pass and vcm are forced at DC, through chokes
+# that stay above 0.6 TOhm across the sweep, to the levels at rest at the
+# end of the calibration transient. The forced point is accepted only when
+# every forcing current stays below 100 nA, so that it solves the unforced
 # circuit. Only an accepted point goes to op.txt for the post script.
 CLIPPED = " or ".join(f"(abs(v({node}) - v(vcm)) gt 0.25)" for node in post.OUTPUTS)
 REJECTED = f"(v(marker) gt 0.5) or {CLIPPED}"
@@ -150,13 +152,16 @@ vcode5    code5    0      {{bit5 * vdd}}
 
 vmarker   marker   0      dc 0 pwl(0 1 1 1)
 
-* DC forcing of the integrating nodes
+* DC forcing of the integrating nodes and vcm
 vforcelp  forcelp   0         dc {lowpass_up}
 lforcelp  forcelp   forcelpr  1meg        $ 0.63 TOhm at 100 kHz
 rforcelp  forcelpr  lowpass   1e12        $ open, 1 Ohm when closed
 vforcebp  forcebp   0         dc {bandpass_up}
 lforcebp  forcebp   forcebpr  1meg        $ 0.63 TOhm at 100 kHz
 rforcebp  forcebpr  bandpass  1e12        $ open, 1 Ohm when closed
+vforcecm  forcecm   0         dc {vcm_up}
+lforcecm  forcecm   forcecmr  1meg        $ 0.63 TOhm at 100 kHz
+rforcecm  forcecmr  vcm       1e12        $ open, 1 Ohm when closed
 
 * A netlist option, because reset clears those set in the control block.
 .option keepopinfo
@@ -212,18 +217,20 @@ end
 if rejected
   alter rforcelp = 1
   alter rforcebp = 1
+  alter rforcecm = 1
   option gminsteps=1
   ac dec 200 100k 10meg
   set forced = $curplot
   setplot previous
   let force_lp = i(vforcelp)
   let force_bp = i(vforcebp)
-  echo "levels at rest: lowpass {lowpass_up} V, bandpass {bandpass_up} V"
+  let force_cm = i(vforcecm)
+  echo "levels at rest: lowpass {lowpass_up} V, bandpass {bandpass_up} V, vcm {vcm_up} V"
   echo "drift over the last 2 us: lowpass {lowpass_drift} V, bandpass {bandpass_drift} V"
-  echo "forcing currents: lowpass $&force_lp A, bandpass $&force_bp A"
+  echo "forcing currents: lowpass $&force_lp A, bandpass $&force_bp A, vcm $&force_cm A"
   let rejected = {rejected}
   + or (abs(v(lowpass) - {lowpass_up}) gt 1m) or (abs(v(bandpass) - {bandpass_up}) gt 1m)
-  + or (abs(force_lp) ge 100n) or (abs(force_bp) ge 100n)
+  + or (abs(force_lp) ge 100n) or (abs(force_bp) ge 100n) or (abs(force_cm) ge 100n)
   if rejected
     echo "error: the forced operating point is rejected"
   else
@@ -266,7 +273,7 @@ def main():
     log = simulate("cal_tran", TRANSIENT)
     done_us, code = figure(log, "done_us"), int(figure(log, "code"))
     allpass_min, notch_min = figure(log, "allpass_min"), figure(log, "notch_min")
-    rest = {name: figure(log, name) for name in ("lowpass_up", "lowpass_drift", "bandpass_up", "bandpass_drift")}
+    rest = {name: figure(log, name) for name in ("lowpass_up", "lowpass_drift", "bandpass_up", "bandpass_drift", "vcm_up")}
 
     final = "\n".join(f"alterparam bit{bit} = {code >> bit & 1}" for bit in range(6))
     log = simulate("cal_ac", ACDECK.format(circuit=CIRCUIT, vdd=VDD, final=final, clipped=CLIPPED,

@@ -3,18 +3,20 @@ ddcc_range: DDCC+ input range, X error, loop gain and compression
 * ddcc_range.sp  DDCC+ range, X error and compression
 * ==========================================================================
 .include ../cells/ddcc.spice
+.include ../cells/ddcc_allpass.spice
 .include ../cells/ddcc_highpass.spice
 .include ../cells/bias.spice
 
 * ------------------------------------------------------------
 * ---- Supplies, bias and sweep sources ----
 * ------------------------------------------------------------
-* Two beta multipliers feed the eight cells, so every tail follows the
+* Three beta multipliers feed the eleven cells, so every tail follows the
 * corner as in the IP. Their spare outputs are tied to vdd.
 vsup    vdd     0       {vdd}
 vcm     cm      0       {0.67*vdd}
 xbiasa  biasc biasa biasb biasg biasls vrefa vdd 0 bias
 xbiasb  biass biasc2 biasa2 biasb2 vdd vrefb vdd 0 bias
+xbiasc  biasc4 biasa4 biasb4 vdd vdd vrefc vdd 0 bias
 vbiasl  biasls  biasl   0
 vstep   step    0       0
 bup     up      0       v = v(cm) + v(step)
@@ -54,7 +56,7 @@ cb      x_b     0       24f
 vzb     z_b     cm      0
 
 * ------------------------------------------------------------
-* ---- Sweeps of ddcc1 and ddcc2: 10 k plus one gate, +/-0.2 V ----
+* ---- Sweeps of ddcc1: 10 k plus one gate, +/-0.2 V ----
 * ------------------------------------------------------------
 * Notch and all-pass swing at most 0.4 Vpp, so these cells see half the
 * step of the sweeps above.
@@ -85,6 +87,33 @@ xb2     y1_b2 y2_b2 y3_b2 x_b2 z_b2 biasb2 vdd 0 ddcc
 xrb2    x_b2    cm      0       sky130_fd_pr__res_high_po_1p41 l=42.2
 cb2     x_b2    0       24f
 vzb2    z_b2    cm      0
+
+* ------------------------------------------------------------
+* ---- Sweeps of ddcc2: 10 k plus one gate, +/-0.2 V ----
+* ------------------------------------------------------------
+rc4y1   up2     y1_c4   1k
+rc4y2   up2     y2_c4   1k
+rc4y3   up2     y3_c4   1k
+xc4     y1_c4 y2_c4 y3_c4 x_c4 z_c4 biasc4 vdd 0 ddcc_allpass
+xrc4    x_c4    cm      0       sky130_fd_pr__res_high_po_1p41 l=42.2
+cc4     x_c4    0       24f
+vzc4    z_c4    cm      0
+
+ra4y1   halfp2  y1_a4   1k
+ra4y2   halfm2  y2_a4   1k
+ra4y3   cm      y3_a4   1k
+xa4     y1_a4 y2_a4 y3_a4 x_a4 z_a4 biasa4 vdd 0 ddcc_allpass
+xra4    x_a4    cm      0       sky130_fd_pr__res_high_po_1p41 l=42.2
+ca4     x_a4    0       24f
+vza4    z_a4    cm      0
+
+rb4y1   cm      y1_b4   1k
+rb4y2   cm      y2_b4   1k
+rb4y3   up2     y3_b4   1k
+xb4     y1_b4 y2_b4 y3_b4 x_b4 z_b4 biasb4 vdd 0 ddcc_allpass
+xrb4    x_b4    cm      0       sky130_fd_pr__res_high_po_1p41 l=42.2
+cb4     x_b4    0       24f
+vzb4    z_b4    cm      0
 
 * ------------------------------------------------------------
 * ---- Loop gain and supply current ----
@@ -149,19 +178,28 @@ let errb = 100*abs(v(x_b) - v(y1_b) + v(y2_b) - v(y3_b))/0.46
 let errc2 = 100*abs(v(x_c2) - v(y1_c2) + v(y2_c2) - v(y3_c2))/0.2
 let erra2 = 100*abs(v(x_a2) - v(y1_a2) + v(y2_a2) - v(y3_a2))/0.2
 let errb2 = 100*abs(v(x_b2) - v(y1_b2) + v(y2_b2) - v(y3_b2))/0.2
+let errc4 = 100*abs(v(x_c4) - v(y1_c4) + v(y2_c4) - v(y3_c4))/0.2
+let erra4 = 100*abs(v(x_a4) - v(y1_a4) + v(y2_a4) - v(y3_a4))/0.2
+let errb4 = 100*abs(v(x_b4) - v(y1_b4) + v(y2_b4) - v(y3_b4))/0.2
 meas dc worstc max errc
 meas dc worsta max erra
 meas dc worstb max errb
 meas dc worstc2 max errc2
 meas dc worsta2 max erra2
 meas dc worstb2 max errb2
-* ddcc3 common mode, pair A, pair B, then ddcc1 the same
+meas dc worstc4 max errc4
+meas dc worsta4 max erra4
+meas dc worstb4 max errb4
+* ddcc3 common mode, pair A, pair B, then ddcc1 and ddcc2 the same
 echo "x_err_pct = $&worstc"
 echo "x_err_pct = $&worsta"
 echo "x_err_pct = $&worstb"
 echo "x_err_pct = $&worstc2"
 echo "x_err_pct = $&worsta2"
 echo "x_err_pct = $&worstb2"
+echo "x_err_pct = $&worstc4"
+echo "x_err_pct = $&worsta4"
+echo "x_err_pct = $&worstb4"
 
 * fundamental by correlation over the last four periods
 tran 2n 6u 0 2n

@@ -53,16 +53,22 @@ ccmp      cmp       0  10f
 vmarker   marker    0         dc 0 pwl(0 1 1 1)
 
 * --------------------------------------------------------------------------
-* DC forcing of the integrating nodes
+* DC forcing of the integrating nodes and vcm
 * --------------------------------------------------------------------------
 * Open during the cold start and closed for the AC run. Each inductor keeps its
 * branch above 1 TOhm across the sweep, so only the DC solution is forced.
+* vcm is forced as well, because with low-pass and band-pass alone Newton
+* iteration did not converge at the slow corner once the vcm detector
+* was in the hold logic.
 vforcelp  forcelp   0         dc 0       $ set to the powered-up level
 lforcelp  forcelp   forcelpr  1meg       $ 1.3 TOhm at 200 kHz
 rforcelp  forcelpr  lowpass   1e12       $ open, 1 Ohm when closed
 vforcebp  forcebp   0         dc 0       $ set to the powered-up level
 lforcebp  forcebp   forcebpr  1meg       $ 1.3 TOhm at 200 kHz
 rforcebp  forcebpr  bandpass  1e12       $ open, 1 Ohm when closed
+vforcecm  forcecm   0         dc 0       $ set to the powered-up level
+lforcecm  forcecm   forcecmr  1meg       $ 1.3 TOhm at 200 kHz
+rforcecm  forcecmr  vcm       1e12       $ open, 1 Ohm when closed
 
 * --------------------------------------------------------------------------
 * Powered-up operating point
@@ -71,10 +77,11 @@ rforcebp  forcebpr  bandpass  1e12       $ open, 1 Ohm when closed
 * filter node within 0.25 V of vcm but no notch, and gmin or source
 * stepping reached both kinds in mismatch samples. The filter is therefore
 * started cold, with discharged capacitors and its hold, and the AC run is
-* made with low-pass and band-pass forced at DC to the levels reached. The
-* forced point is accepted only when both forcing currents stay below
-* 100 nA, so that it solves the unforced circuit, both nodes sit within
-* 1 mV of their forced levels, it is no transient operating point, and
+* made with low-pass, band-pass and vcm forced at DC to the levels reached.
+* The forced point is accepted only when every forcing current stays below
+* 100 nA, so that it solves the unforced circuit, low-pass and band-pass
+* sit within 1 mV of their forced levels, it is no transient operating
+* point, and
 * every filter node lies within 0.25 V of vcm. Otherwise op.txt is not
 * written and the post script fails.
 .control
@@ -91,24 +98,29 @@ let level = v(bandpass)[last]
 set bandpass_up = $&level
 let drift = vecmax((time ge 36u) * abs(v(bandpass) - level))
 set bandpass_drift = $&drift
-echo "powered-up levels: lowpass $lowpass_up V, bandpass $bandpass_up V"
+let level = v(vcm)[last]
+set vcm_up = $&level
+echo "powered-up levels: lowpass $lowpass_up V, bandpass $bandpass_up V, vcm $vcm_up V"
 echo "drift over the last 4 us: lowpass $lowpass_drift V, bandpass $bandpass_drift V"
 
 alter vforcelp dc = $lowpass_up
 alter vforcebp dc = $bandpass_up
+alter vforcecm dc = $vcm_up
 alter rforcelp = 1
 alter rforcebp = 1
+alter rforcecm = 1
 ac dec 3000 200k 5meg
 set forced = $curplot
 setplot previous
 let force_lp = i(vforcelp)
 let force_bp = i(vforcebp)
-echo "forcing currents: lowpass $&force_lp A, bandpass $&force_bp A"
+let force_cm = i(vforcecm)
+echo "forcing currents: lowpass $&force_lp A, bandpass $&force_bp A, vcm $&force_cm A"
 let rejected = (v(marker) gt 0.5) or (abs(v(lowpass) - v(vcm)) gt 0.25)
 + or (abs(v(bandpass) - v(vcm)) gt 0.25) or (abs(v(notch) - v(vcm)) gt 0.25)
 + or (abs(v(allpass) - v(vcm)) gt 0.25) or (abs(v(highpass) - v(vcm)) gt 0.25)
 + or (abs(v(lowpass) - $lowpass_up) gt 1m) or (abs(v(bandpass) - $bandpass_up) gt 1m)
-+ or (abs(force_lp) ge 100n) or (abs(force_bp) ge 100n)
++ or (abs(force_lp) ge 100n) or (abs(force_bp) ge 100n) or (abs(force_cm) ge 100n)
 
 if rejected
   echo "error: the forced operating point is rejected, op.txt is not written"

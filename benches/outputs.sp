@@ -53,16 +53,22 @@ ccmp      cmp       0  10f
 vmarker   marker    0         dc 0 pwl(0 1 1 1)
 
 * --------------------------------------------------------------------------
-* DC forcing of the integrating nodes
+* DC forcing of the integrating nodes and vcm
 * --------------------------------------------------------------------------
 * Open until the powered-up fallback closes them. Each inductor keeps its
 * branch above 6 GOhm across the sweep, so only the DC solution is forced.
+* vcm is forced as well, because with low-pass and band-pass alone Newton
+* iteration did not converge at the slow corner once the vcm detector
+* was in the hold logic.
 vforcelp  forcelp   0         dc 0       $ set to the powered-up level
 lforcelp  forcelp   forcelpr  1meg       $ 6.3 GOhm at 1 kHz
 rforcelp  forcelpr  lowpass   1e12       $ open, 1 Ohm when closed
 vforcebp  forcebp   0         dc 0       $ set to the powered-up level
 lforcebp  forcebp   forcebpr  1meg       $ 6.3 GOhm at 1 kHz
 rforcebp  forcebpr  bandpass  1e12       $ open, 1 Ohm when closed
+vforcecm  forcecm   0         dc 0       $ set to the powered-up level
+lforcecm  forcecm   forcecmr  1meg       $ 6.3 GOhm at 1 kHz
+rforcecm  forcecmr  vcm       1e12       $ open, 1 Ohm when closed
 
 * --------------------------------------------------------------------------
 * Operating point
@@ -100,10 +106,11 @@ end
 
 * Powered-up fallback
 * The filter is started cold, with discharged capacitors and its hold, and
-* the AC run is repeated with low-pass and band-pass forced at DC to the
-* levels reached. The forced point is accepted only when both forcing
-* currents stay below 100 nA, so that it solves the unforced circuit, both
-* nodes sit within 1 mV of their forced levels, and the checks above pass.
+* the AC run is repeated with low-pass, band-pass and vcm forced at DC to
+* the levels reached. The forced point is accepted only when every forcing
+* current stays below 100 nA, so that it solves the unforced circuit,
+* low-pass and band-pass sit within 1 mV of their forced levels, and the
+* checks above pass.
 * Otherwise op.txt is not written and the post script fails.
 if rejected
   tran 10n 40u 0 20n uic
@@ -118,22 +125,27 @@ if rejected
   set bandpass_drift = $&drift
   alter vforcelp dc = $lowpass_up
   alter vforcebp dc = $bandpass_up
+  let level = v(vcm)[last]
+  set vcm_up = $&level
+  alter vforcecm dc = $vcm_up
   alter rforcelp = 1
   alter rforcebp = 1
+  alter rforcecm = 1
   option gminsteps=1
   ac dec 100 1k 50meg
   set forced = $curplot
   setplot previous
   let force_lp = i(vforcelp)
   let force_bp = i(vforcebp)
-  echo "powered-up levels: lowpass $lowpass_up V, bandpass $bandpass_up V"
+  let force_cm = i(vforcecm)
+  echo "powered-up levels: lowpass $lowpass_up V, bandpass $bandpass_up V, vcm $vcm_up V"
   echo "drift over the last 4 us: lowpass $lowpass_drift V, bandpass $bandpass_drift V"
-  echo "forcing currents: lowpass $&force_lp A, bandpass $&force_bp A"
+  echo "forcing currents: lowpass $&force_lp A, bandpass $&force_bp A, vcm $&force_cm A"
   let rejected = (v(marker) gt 0.5) or (abs(v(lowpass) - v(vcm)) gt 0.25)
   + or (abs(v(bandpass) - v(vcm)) gt 0.25) or (abs(v(notch) - v(vcm)) gt 0.25)
   + or (abs(v(allpass) - v(vcm)) gt 0.25) or (abs(v(highpass) - v(vcm)) gt 0.25)
   + or (abs(v(lowpass) - $lowpass_up) gt 1m) or (abs(v(bandpass) - $bandpass_up) gt 1m)
-  + or (abs(force_lp) ge 100n) or (abs(force_bp) ge 100n)
+  + or (abs(force_lp) ge 100n) or (abs(force_bp) ge 100n) or (abs(force_cm) ge 100n)
   if rejected
     echo "error: the forced operating point is rejected"
   else

@@ -3,6 +3,7 @@ xloop: DDCC+ X follower loop gain at its four loads
 * xloop.sp  X follower loop gain of four DDCC+ loads
 * ==========================================================================
 .include ../cells/ddcc.spice
+.include ../cells/ddcc_allpass.spice
 .include ../cells/ddcc_highpass.spice
 .include ../cells/bias.spice
 .include ../cells/core.spice
@@ -37,7 +38,7 @@ vs2     in2     cm      dc 0 ac 1
 r2y1    in2     y1_2    1k
 r2y2    cm      y2_2    1k
 r2y3    cm      y3_2    1k
-x2      y1_2 y2_2 y3_2 x2 z2 bias2 vdd 0 ddcc
+x2      y1_2 y2_2 y3_2 x2 z2 bias2 vdd 0 ddcc_allpass
 xr2     x2      cm      0       sky130_fd_pr__res_high_po_1p41 l=42.2
 c2      x2      0       24f
 vz2     z2      cm      0
@@ -122,15 +123,21 @@ iloop   0       xdut.vref  dc 0 ac 1u
 * shows it at 1 and is rejected like a clipped one.
 vmarker   marker    0         dc 0 pwl(0 1 1 1)
 
-* DC forcing of the filter's integrating nodes, open until the powered-up
-* fallback closes it. Each inductor keeps its branch above 60 GOhm across
-* the sweep, so only the DC solution is forced.
+* DC forcing of the filter's integrating nodes and vcm, open until the
+* powered-up fallback closes it. Each inductor keeps its branch above
+* 60 GOhm across the sweep, so only the DC solution is forced. vcm is
+* forced as well, because with low-pass and band-pass alone Newton
+* iteration did not converge at the slow corner once the vcm detector was
+* in the hold logic.
 vforcelp  forcelp   0         dc 0       $ set to the powered-up level
 lforcelp  forcelp   forcelpr  1meg       $ 63 GOhm at 10 kHz
 rforcelp  forcelpr  iplowpass 1e12       $ open, 1 Ohm when closed
 vforcebp  forcebp   0         dc 0       $ set to the powered-up level
 lforcebp  forcebp   forcebpr  1meg       $ 63 GOhm at 10 kHz
 rforcebp  forcebpr  ipbandpass 1e12      $ open, 1 Ohm when closed
+vforcecm  forcecm   0         dc 0       $ set to the powered-up level
+lforcecm  forcecm   forcecmr  1meg       $ 63 GOhm at 10 kHz
+rforcecm  forcecmr  ipvcm     1e12       $ open, 1 Ohm when closed
 
 * The DC equations also hold clipped solutions of the filter, so the
 * operating point starts from these nodesets and is checked below.
@@ -177,10 +184,11 @@ end
 
 * Powered-up fallback
 * The bench is started cold, with discharged capacitors and the IP's hold,
-* and the AC run is repeated with the IP's low-pass and band-pass forced at
-* DC to the levels reached. The forced point is accepted only when both
-* forcing currents stay below 100 nA, so that it solves the unforced
-* circuit, and both nodes sit within 1 mV of their forced levels.
+* and the AC run is repeated with the IP's low-pass, band-pass and vcm
+* forced at DC to the levels reached. The forced point is accepted only when
+* every forcing current stays below 100 nA, so that it solves the unforced
+* circuit, and low-pass and band-pass sit within 1 mV of their forced
+* levels.
 if rejected
   tran 10n 40u 0 20n uic
   let last = length(time) - 1
@@ -194,20 +202,25 @@ if rejected
   set bandpass_drift = $&drift
   alter vforcelp dc = $lowpass_up
   alter vforcebp dc = $bandpass_up
+  let level = v(ipvcm)[last]
+  set vcm_up = $&level
+  alter vforcecm dc = $vcm_up
   alter rforcelp = 1
   alter rforcebp = 1
+  alter rforcecm = 1
   option gminsteps=1
   ac dec 40 10k 1g
   set acplot = $curplot
   setplot previous
   let force_lp = i(vforcelp)
   let force_bp = i(vforcebp)
-  echo "powered-up levels: lowpass $lowpass_up V, bandpass $bandpass_up V"
+  let force_cm = i(vforcecm)
+  echo "powered-up levels: lowpass $lowpass_up V, bandpass $bandpass_up V, vcm $vcm_up V"
   echo "drift over the last 4 us: lowpass $lowpass_drift V, bandpass $bandpass_drift V"
-  echo "forcing currents: lowpass $&force_lp A, bandpass $&force_bp A"
+  echo "forcing currents: lowpass $&force_lp A, bandpass $&force_bp A, vcm $&force_cm A"
   let rejected = (v(marker) gt 0.5) or (abs(v(iplowpass) - $lowpass_up) gt 1m)
   + or (abs(v(ipbandpass) - $bandpass_up) gt 1m)
-  + or (abs(force_lp) ge 100n) or (abs(force_bp) ge 100n)
+  + or (abs(force_lp) ge 100n) or (abs(force_bp) ge 100n) or (abs(force_cm) ge 100n)
   if rejected
     echo "error: xloop: the forced operating point is rejected"
     quit 1

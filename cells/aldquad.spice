@@ -48,11 +48,33 @@ xbias           ibias1 ibias2 ibias3 ibias4 ibias5 vref vdd vss  bias
 * the DDCC+ bias up first, and the integrating nodes follow about 2 us
 * later, so every input starts at vcm, inside its range. Releasing both at
 * once let the filter drift into the latch at the slow corner.
-xhinvn          holdb     hold   vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ inverter
-xhinvp          holdb     hold   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhbias1         ibias1    hold   vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ takes the 5 uA bias current
-xhbias2         ibias2    hold   vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhbias3         ibias3    hold   vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*
+* A low vcm acts as hold too. With every filter input below its range the
+* three DDCC+ sink more at X than the follower sources, and vcm stayed at
+* 0.3 V. Unbiased, they let the follower restore vcm. A calibration that
+* such a fault interrupts ends on a wrong code and must be run again.
+
+* vcm detector on the spare bias output
+* The threshold is one NMOS VGS at 5 uA plus 50 mV (0.70 V to 0.78 V). It
+* has no hysteresis, because feedback from vcmok into the detector left the
+* whole IP without a DC solution at the slow corner.
+xvdn            ibias5    vcm    vsense  vss sky130_fd_pr__nfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58   $ VGS sets the threshold
+xrvdet          vsense    vss    vss         sky130_fd_pr__res_high_po_1p41 l=42.2              $ 10 kOhm, 50 mV at 5 uA
+xvinv1n         vcmok     ibias5 vss     vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ inverter
+xvinv1p         vcmok     ibias5 vdd     vdd sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xvinv2n         vcmlow    vcmok  vss     vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ inverter
+xvinv2p         vcmlow    vcmok  vdd     vdd sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* hold or vcm low
+xhnorn1         holdb     hold   vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ NOR
+xhnorn2         holdb     vcmlow vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhnorp1         hnor      hold   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ two in series
+xhnorp2         holdb     vcmlow hnor vdd  sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhinvn          held      holdb  vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ inverter
+xhinvp          held      holdb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhbias1         ibias1    held   vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ takes the 5 uA bias current
+xhbias2         ibias2    held   vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhbias3         ibias3    held   vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xhdelay         holdb     delay  vss  sky130_fd_pr__res_high_po w=0.35 l=320             $ 300 kOhm
 xhdelayc        delay     vss         sky130_fd_pr__cap_mim_m3_1 w=70 l=70              $ 10 pF, 3 us with 300 kOhm

@@ -10,7 +10,7 @@
 * DDCC3 drives the 40 kOhm R3 and has its own compensation.
 *               y1     y2    y3    x         z    ibias   supplies
 xddcc1          vin    bp    vcm   notch     lp   ibias1  vdd vss  ddcc
-xddcc2          bp     vin   bp    allpass   lp   ibias2  vdd vss  ddcc
+xddcc2          bp     vin   bp    allpass   lp   ibias2  vdd vss  ddcc_allpass
 xddcc3          notch  lp    vcm   highpass  bp   ibias3  vdd vss  ddcc_highpass
 
 * --------------------------------------------------------------------------

@@ -92,13 +92,18 @@ xrmo    mo_deg  vss     vss         sky130_fd_pr__res_high_po_1p41 l=24.4
 * ------------------------------------------------------------
 * ---- X driver and Z copy ----
 * ------------------------------------------------------------
-* Z repeats the driver, its cascode and its load device for device, so
-* Iz follows the current that leaves x. The limiters under xn8 and xn9
-* saturate near twice the standing current, so X and Z sink about what the
-* loads can source. Without them a cell whose inputs fell below range sank
-* 3.5 times that, and the filter latched after an input overload.
+* Z repeats the driver, its cascode and its load, so Iz follows the
+* current that leaves x. The x node's own 3.6 MOhm (mostly the PMOS load)
+* takes 1.1 % of the driver's signal current past the 40 kOhm load, and no
+* PMOS cascode fits at the top of the swing. The Z driver is therefore 4 %
+* narrower, which copies 1.1 % less, and the Z load is narrowed to source
+* what that driver sinks at rest. The trim suits the 40 kOhm load only.
+* The limiters under xn8 and xn9 saturate near twice the standing current,
+* so X and Z sink about what the loads can source. Without them a cell
+* whose inputs fell below range sank 3.5 times that, and the filter latched
+* after an input overload.
 xn8     x_cas   drive x_lim vss     sky130_fd_pr__nfet_01v8 w=8    l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 8 um2 with 33 mV across the limiter
-xn9     z_cas   drive z_lim vss     sky130_fd_pr__nfet_01v8 w=8    l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58
+xn9     z_cas   drive z_lim vss     sky130_fd_pr__nfet_01v8 w=7.68 l=1   ad=2.227 as=2.227 pd=15.94  ps=15.94  $ 4 % narrower copies 1.1 % less, R3/Rx
 xnl8    x_lim   limit vss   vss     sky130_fd_pr__nfet_01v8 w=64   l=1   ad=18.56 as=18.56 pd=128.58 ps=128.58 $ wide: 1.9 k in triode at rest, 0.4 mV sigma
 xnl9    z_lim   limit vss   vss     sky130_fd_pr__nfet_01v8 w=64   l=1   ad=18.56 as=18.56 pd=128.58 ps=128.58
 xnc8    x       ncas  x_cas vss     sky130_fd_pr__nfet_01v8 w=8    l=0.5 ad=2.32  as=2.32  pd=16.58  ps=16.58  $ matches the Z cascode drain voltage
@@ -107,14 +112,15 @@ xnc9    z       ncas  z_cas vss     sky130_fd_pr__nfet_01v8 w=8    l=0.5 ad=2.32
 xrpx    vdd     x_load  vss         sky130_fd_pr__res_high_po_2p85 l=23.3                                    $ 2.8 k, 64 mV at 23 uA
 xrpz    vdd     z_load  vss         sky130_fd_pr__res_high_po_2p85 l=23.3
 xppx    x       pbias x_load vdd    sky130_fd_pr__pfet_01v8 w=90   l=2   ad=26.1  as=26.1  pd=180.58 ps=180.58 $ 180 um2: 0.6 mV pair sigma, Vdsat 0.1 V
-xppz    z       pbias z_load vdd    sky130_fd_pr__pfet_01v8 w=90   l=2   ad=26.1  as=26.1  pd=180.58 ps=180.58
+xppz    z       pbias z_load vdd    sky130_fd_pr__pfet_01v8 w=85.44 l=2  ad=24.78 as=24.78 pd=171.46 ps=171.46 $ sources what the narrower xn9 sinks
 
 * ------------------------------------------------------------
 * ---- Compensation ----
 * ------------------------------------------------------------
-* These two lines are the only difference from ddcc. The 40 kOhm load
-* raises the X stage gain four times and puts the x pole near 50 MHz, so
-* the drive node gets a capacitor, and the series zero sits near that pole.
+* These two lines and the Z trim are the only differences from ddcc. The
+* 40 kOhm load raises the X stage gain four times and puts the x pole near
+* 50 MHz, so the drive node gets a capacitor, and the series zero sits near
+* that pole.
 xrz     drive   comp    vss         sky130_fd_pr__res_high_po_0p69 l=32                                      $ 15.6 k, zero near the x pole
 xcc     comp    vss                 sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                       $ 250 fF, crossover near 50 MHz
 

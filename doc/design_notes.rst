@@ -97,6 +97,37 @@ present circuit are those of run S6, given in the README.
    against the 40 kOhm load, and L = 1 NMOS cascodes raised it by only
    1 %.
 
+1.14 Z copy of ddcc_highpass
+   Scratch runs confirmed the cause of note 1.13. The in-phase error of
+   Iz/Ix grows in proportion to the X load (0.28 %, 0.56 %, 1.12 % and
+   2.27 % for 10, 20, 40 and 80 kOhm at tt), it is flat from 1 kHz to
+   1 MHz, and (Iz - Ix)/vx gives an X output resistance of 3.59 MOhm. The
+   X and Z cascode drains differ by 8 uV. Loads of 135/3 and 180/4 raised
+   that resistance only enough for 1.0087 and 1.0074, with Cx at 87 fF and
+   113 fF, and twice the load degeneration gave 1.0089 with 12 uA more
+   supply current. A PMOS cascode does not fit under the high-pass swing.
+   The Z copy is now 4 % narrower than the X driver (xn9 7.68/1, xppz
+   85.44/2), so it leaves out the share that X loses into its own output
+   resistance with the 40 kOhm load. |Iz/Ix| is 0.99995, 0.99813 and
+   1.0006 at tt, slow and fast (ddcc_transfer), the loop margin and Z
+   resistance are unchanged, and the standing Z current moves by up to
+   75 nA (fast), which shifts only the low-pass level. The trim holds for
+   the 40 kOhm load alone.
+
+1.15 Output stage of ddcc_allpass
+   DDCC2 has its own cell with an X and Z stage of 1.5 times the current
+   of ddcc (note 2.14). Scaled in width alone, its Z output resistance over
+   vcm +/-0.2 V fell to 1.15 MOhm at the fast corner, since it goes as
+   1/I at one density. Loads of 270/4 give 1.59 MOhm at fast and 1.66 MOhm
+   at slow, with about 160 fF at X. The long loads put about 18 pF on
+   pbias, and with the 2 uA bias diode of ddcc that node had not settled
+   when the hold released low-pass and band-pass 3 us after the bias, so
+   the filter swung from rail to rail for 4 us at the slow corner
+   (kickback bench, filter check before the strobe). With the diode at
+   4 uA it still rang, and at 6 uA it settles cleanly (scratch copies of
+   the kickback deck). The drivers are 13/1.1, longer than in ddcc, which
+   keeps the X loop margin near 70 degrees with the larger Cx.
+
 2. Filter
 ---------
 
@@ -333,6 +364,41 @@ present circuit are those of run S6, given in the README.
    corner, which has the least lag, went to 1.18 dB. The whole-IP benches
    went back to the schematic core (note 6.21), and the lead with them to
    350 Ohm.
+
+2.14 Stable latch of the low-pass integrator
+   Low-pass integrates the sum of two Z currents, (notch - vcm)/R1 from
+   DDCC1 and (allpass - vcm)/R2 from DDCC2, in which the input terms
+   cancel and band-pass remains. DDCC2 has twice the gain on band-pass, so
+   it reaches its current limit first, and beyond about 0.22 V of
+   band-pass both cells sat at their limits. Their source and sink limits
+   were nearly equal, so for a large band-pass the net drive into low-pass
+   was the difference of two limits. A DC sweep with low-pass and
+   band-pass forced gave -2.8 uA with band-pass low and -2.5 uA with
+   band-pass high at tt, where the linear circuit gives 40 uA or more, and
+   with band-pass high the sign was wrong. Low-pass then stayed at a rail,
+   and DDCC3 held band-pass where notch equals low-pass. That is the latch
+   of notes 2.10 and 6.21 and of sample 31. DDCC2 now has an X and Z stage
+   of 1.5 times the current (ddcc_allpass, note 1.15), and the same sweep
+   gives -14.8 uA and +7.4 uA, both of the right sign. The latch bench
+   pulls low-pass and band-pass to opposite rails for 5 us with the tone
+   on and compares the band-pass amplitude 10 us after release with that
+   before. The installed design had stayed latched from low-pass high at
+   tt and from low-pass low at the slow corner (0.004). With ddcc_allpass
+   the filter recovers at every corner, and no notch or offset sample
+   latches over 50 samples at tt.
+
+2.15 Collapse of vcm
+   With the stronger DDCC2 a second stable state appeared at the slow
+   corner, in a run that pulled low-pass, band-pass and vcm to 0.1 V: vcm
+   stayed at 0.316 V with every filter node near VSS. With every input
+   below its range the three filter DDCC+ sink at X, and through R1, R2 and
+   R3 they drew about 42 uA from vcm, more than the follower sources. A
+   detector on vcm now acts as the power-up hold whenever vcm falls below
+   about 0.7 V, so the filter DDCC+ are unbiased and the follower restores
+   vcm. Its first form had hysteresis through a second input device
+   switched in by its own output, and with that feedback the whole IP had
+   no DC solution at the slow corner (xloop, thd and cal failed there), so
+   the detector has none.
 
 3. Bias and comparator
 ----------------------

@@ -421,3 +421,84 @@ before the SAR's first decision, so six decisions still end near 51 us),
 the 25 us hold against bias settling (at least 15 us to spare at every
 corner and ramp run), code 63 in reset (no step at release) and the fold
 stack's headroom at the slow corner with the cascode bodies at VDD.
+
+7. Review of the latch removal
+------------------------------
+
+The filter's stable latch (design notes 2.14) was to be removed by giving
+DDCC2 its own cell, ddcc_allpass, with an X and Z stage of 1.5 times the
+current of ddcc. One reviewer who had no part in the change reviewed that
+proposal before it was built, with scratch benches at nominal corners on
+the schematic core, and a second reviewer then reviewed its revision, which
+added the vcm detector. The table below gives both reviews' findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss, 1.62 V, -40 C a state with low-pass and band-pass near VSS
+       and vcm at 0.31 V does not recover. R1, R2 and R3 draw about 42 uA
+       from vcm, more than the follower sources, and the larger sink of
+       DDCC2 is the increase. The installed design returned vcm to 1.08 V
+       from the same state, but stayed on its old latch.
+     - serious
+     - A vcm detector acts as the power-up hold while vcm is low
+       (design notes 2.15).
+     - ``latch``: row ``latch_release_vcm_low`` at every corner.
+   * - L2
+     - The Z output resistance of the first cut, scaled in width alone,
+       is 1.26, 1.31 and 1.15 MOhm at tt, slow and fast, below row
+       ``ddcc_zout``.
+     - moderate
+     - Loads of 270/4 (design notes 1.15).
+     - ``ddcc_transfer`` at every corner.
+   * - L3
+     - idd rises by 22.4 uA to 376.4 uA at tt. With the low-offset ddcc of
+       design notes 2.5 the sum would be about 400 uA.
+     - moderate
+     - Accepted at 382 uA with the detector and the 6 uA bias diode of
+       ddcc_allpass. The low-offset ddcc is not installed.
+     - ``idd`` at tt.
+   * - L4
+     - Cx of DDCC2 is 88.7 fF at tt against a budget of 80 fF, and its Z
+       drain adds about 27 fF on low-pass.
+     - minor
+     - The budget is restated: the loads of L2 take Cx2 to about 160 fF,
+       which the notch depth and the function rows still meet. The model
+       must take DDCC2's own Cx, Cz and Gz.
+     - ``notch`` over 50 samples, ``outputs`` at every corner.
+   * - L5
+     - The benches xloop, ddcc_transfer and ddcc_range and the cal bench's
+       cell list leave the new cell out.
+     - minor
+     - Each now covers ddcc_allpass.
+     - ``xloop``, ``ddcc_transfer``, ``ddcc_range``, ``cal``.
+   * - M1
+     - With hysteresis fed back from the detector's output into its input
+       stage, the whole IP has no DC solution at the slow corner, and
+       ``xloop``, ``thd`` and the final AC of ``cal`` get no value there.
+     - serious
+     - The detector has no hysteresis. Its threshold is 0.70 V to 0.78 V,
+       and the forced collapse still recovers without chatter.
+     - ``xloop``, ``thd`` and ``cal`` at the slow corner.
+   * - M2
+     - A vcm fault during the calibration unbiases the filter while the
+       SAR decides, and the code ends wrong with nothing to show it (code 7
+       instead of 8 at the slow corner, vcm pulled low at 48 us).
+     - minor
+     - None in the circuit. The calibration must be run again after a vcm
+       fault, as the top cell's comment and the README state.
+     - Scratch calibration run with a vcm pull.
+
+The checks that held were the detector's thresholds against normal vcm and
+against the collapsed vcm at every corner and crossing run, the absence of
+false firing in the overload burst, in the calibration and after the
+power-up release, the release order of bias and integrating nodes, the X
+loop margin and current transfer of the new cell, and recovery from both
+integrating nodes at one rail.

@@ -17,7 +17,8 @@ DEVICES = OUT / "devices"
 # Device sizes
 # --------------------------------------------------------------------------
 # MOSFETs: generator, total width, length, units, fingers a unit. Devices of
-# one group must have the same finger width. Resistors: kit width, body
+# one group must have the same finger length, and those of a comb or an
+# isolated group the same finger width as well. Resistors: kit width, body
 # length of one strip, strips in series. The strips are those of the
 # schematic, since the extracted netlist carries a head resistance for
 # every strip. MIM capacitors: width and length.
@@ -49,12 +50,19 @@ HIGHPASS_MOSFETS = {
     "xnmd":   ("nfet_01v8",  1.28,   1,     2, 1),
     "xnmo":   ("nfet_01v8",  1.28,   1,     2, 1),
     "xn8":    ("nfet_01v8",  8,      1,     2, 1),
-    "xn9":    ("nfet_01v8",  8,      1,     2, 1),
+    "xn9":    ("nfet_01v8",  7.68,   1,     2, 1),
     "xnl8":   ("nfet_01v8",  64,     1,     4, 2),
     "xnl9":   ("nfet_01v8",  64,     1,     4, 2),
     "xnc8":   ("nfet_01v8",  8,      0.5,   2, 1),
     "xnc9":   ("nfet_01v8",  8,      0.5,   2, 1),
     "xppx":   ("pfet_01v8",  90,     2,     2, 2),
+    "xppz":   ("pfet_01v8",  85.44,  2,     2, 2),
+}
+
+# ddcc has no Z trim, so its Z copy is the X stage's own size
+DDCC_MOSFETS = {
+    **HIGHPASS_MOSFETS,
+    "xn9":    ("nfet_01v8",  8,      1,     2, 1),
     "xppz":   ("pfet_01v8",  90,     2,     2, 2),
 }
 
@@ -80,6 +88,26 @@ HIGHPASS_CAPACITORS = {
 }
 
 COMPENSATION = ["xrz", "xcc"]
+
+# ddcc_allpass is ddcc with a stronger X and Z stage
+ALLPASS_MOSFETS = dict(DDCC_MOSFETS,
+    xn8=   ("nfet_01v8",  13,     1.1,   2, 1),
+    xn9=   ("nfet_01v8",  13,     1.1,   2, 1),
+    xnl8=  ("nfet_01v8",  96,     1,     4, 2),
+    xnl9=  ("nfet_01v8",  96,     1,     4, 2),
+    xnc8=  ("nfet_01v8",  12,     0.5,   2, 1),
+    xnc9=  ("nfet_01v8",  12,     0.5,   2, 1),
+    xmsb=  ("nfet_01v8",  60,     2,     2, 2),
+    xppb=  ("pfet_01v8",  21.6,   2,     3, 2),
+    xppx=  ("pfet_01v8",  270,    4,     4, 2),
+    xppz=  ("pfet_01v8",  270,    4,     4, 2),
+)
+
+ALLPASS_RESISTORS = dict(HIGHPASS_RESISTORS,
+    xrpb=  ("1p41",  46.9,    1),
+    xrpx=  ("2p85",  13.8,    1),
+    xrpz=  ("2p85",  13.8,    1),
+)
 
 # R1 and R2 in A B B A order, R3 beside them, all of one 5 kOhm strip
 CORE_RESISTORS = {
@@ -174,6 +202,24 @@ DDCC_ROWS = [
     [("pair", ["xppz", "xppx"])],
 ]
 
+# ddcc_allpass has a shorter pbias resistor, so it leaves the group of three
+ALLPASS_ROWS = [
+    [("res flipped", ["xrpx", "xrpz"]), ("res flipped", ["xrfd", "xrfo"]),
+     ("res flipped", ["xrpc", "xrpl"]), ("res flipped", ["xrpb"]), ("res flipped", ["xrpcb"]),
+     ("res", ["xrcb"]), ("res", ["xrmd", "xrmo"])],
+    [("single", ["xmb", "xmsb"]), ("comb", ["xmspc"]), ("single", ["xncb", "xnlb"])],
+    [("centroid", ["xppb", "xppc", "xppl"]), ("single", ["xppcb"])],
+    ("section", [("pair", ["xmt1", "xmt2"]), ("res flipped", ["xrsa"])],
+                [("isolated", ["xm1", "xm2"])]),
+    [("pair", ["xpfd", "xpfo"])],
+    [("pair", ["xnmd", "xnmo"])],
+    [("pair", ["xpcd", "xpco"])],
+    ("section", [("pair", ["xmt3", "xmt4"]), ("res flipped", ["xrsb"])],
+                [("isolated", ["xm3", "xm4"])]),
+    [("comb", ["xnl8", "xnl9"]), ("pair", ["xn8", "xn9"]), ("pair", ["xnc9", "xnc8"])],
+    [("pair", ["xppz", "xppx"])],
+]
+
 # y1 of DDCC3 is the notch node, so pair A goes on top next to the ports,
 # where the notch trunk is shortest.
 HIGHPASS_ROWS = [
@@ -204,7 +250,7 @@ RESISTOR_PORTS = ["notch", "allpass", "highpass", "vcm", "vss"]
 # Core instances: DDCC+ ports in the order above
 CORE_DDCC = [
     ("xddcc1", "ddcc",          ["vin", "bp", "vcm", "notch", "lp", "ibias1", "vdd", "vss"]),
-    ("xddcc2", "ddcc",          ["bp", "vin", "bp", "allpass", "lp", "ibias2", "vdd", "vss"]),
+    ("xddcc2", "ddcc_allpass",  ["bp", "vin", "bp", "allpass", "lp", "ibias2", "vdd", "vss"]),
     ("xddcc3", "ddcc_highpass", ["notch", "lp", "vcm", "highpass", "bp", "ibias3", "vdd", "vss"]),
 ]
 # DDCC1 and DDCC3 side by side with their spines together, the resistors
@@ -453,7 +499,11 @@ class Circuit:
                 raise ValueError(f"{device} has {self.units(device)} units, the order places {order.count(device)}")
 
     def dummy(self, devices, bulk):
-        generator, width, length = self.common_finger(devices)
+        sizes = {self.finger(device) for device in devices}
+        if len({(generator, length) for generator, _, length in sizes}) != 1:
+            raise ValueError(f"{', '.join(devices)} differ in finger length: {sizes}")
+        # as wide as the widest finger, so no unit stands at the group's edge
+        generator, width, length = max(sizes, key=lambda size: size[1])
         return mos(generator, width, length, [bulk, bulk], [bulk], bulk)
 
     def interdigitated(self, order, bulk):
@@ -499,7 +549,9 @@ class Circuit:
         """One group of matched devices: a shared guard ring where every body is
         on the ring's net, else a ring of its own for each."""
         if all(self.nets[device][3] == bulk for device in order):
-            return self.separate(order, bulk), True
+            # Abutted rings of unequal height put their contacts out of step,
+            # so units of unequal width keep a ring each.
+            return self.separate(order, bulk), len({self.finger(device) for device in order}) == 1
         return [self.single(device) for device in order], False
 
     def singles(self, devices):
@@ -1034,9 +1086,11 @@ class Block:
 # Build
 # --------------------------------------------------------------------------
 def block_rows():
-    ddcc = Circuit(HIGHPASS_MOSFETS, HIGHPASS_RESISTORS, HIGHPASS_CAPACITORS, HIGHPASS_NETS, leave=COMPENSATION)
+    ddcc = Circuit(DDCC_MOSFETS, HIGHPASS_RESISTORS, HIGHPASS_CAPACITORS, HIGHPASS_NETS, leave=COMPENSATION)
+    allpass = Circuit(ALLPASS_MOSFETS, ALLPASS_RESISTORS, HIGHPASS_CAPACITORS, HIGHPASS_NETS, leave=COMPENSATION)
     highpass = Circuit(HIGHPASS_MOSFETS, HIGHPASS_RESISTORS, HIGHPASS_CAPACITORS, HIGHPASS_NETS)
-    return {"ddcc": ddcc.rows(DDCC_ROWS), "ddcc_highpass": highpass.rows(HIGHPASS_ROWS),
+    return {"ddcc": ddcc.rows(DDCC_ROWS), "ddcc_allpass": allpass.rows(ALLPASS_ROWS),
+            "ddcc_highpass": highpass.rows(HIGHPASS_ROWS),
             "core_resistors": resistor_rows()}
 
 
@@ -1129,8 +1183,8 @@ def draw_resistors(core, devices, row, left, bottom, track_y):
 
 
 def draw_core():
-    layout, blocks, devices, every = draw_blocks(["ddcc", "ddcc_highpass", "core_resistors"], labels=False,
-                                                 blocks_of=["ddcc", "ddcc_highpass"])
+    layout, blocks, devices, every = draw_blocks(["ddcc", "ddcc_allpass", "ddcc_highpass", "core_resistors"],
+                                                 labels=False, blocks_of=["ddcc", "ddcc_allpass", "ddcc_highpass"])
     core = layout.create_cell("core")
     instances = {name: (block, nets) for name, block, nets in CORE_DDCC}
 

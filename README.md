@@ -173,11 +173,16 @@ for at least 25 us after the supply passes 90 %, which covers bias settling
 while rst_n is low and fall with it. After release each bit takes eight
 strobe periods, and done rises 49.5 us after release with the code frozen.
 
+If vcm falls below about 0.7 V at any time, the top holds the filter as the
+hold input does until vcm has recovered. A calibration that such a fault
+interrupts can end on a wrong code without any sign at the ports, so the
+calibration must be run again after a supply or vcm fault.
+
 ## 5. Repository
 
 | Folder | Contents |
 |---|---|
-| cells | one SPICE subcircuit a file: ddcc, ddcc_highpass, core, trim, bias, comparator, aldquad |
+| cells | one SPICE subcircuit a file: ddcc, ddcc_allpass, ddcc_highpass, core, trim, bias, comparator, aldquad |
 | rtl | sar_cal, its d_cosim wrapper and its Icarus testbench |
 | benches | ngspice testbenches and the calibration bench script |
 | aldquad | measurement code: f0 and Q fit, gain error, notch depth, THD, supply current |
