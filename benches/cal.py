@@ -27,7 +27,6 @@ STROBES = int(QUIET_US - 3)
 CIRCUIT = f"""
 .include "{os.environ['SIGNOFF_HEADER']}"
 .include "{os.environ['SIGNOFF_NETLIST']}"
-.include "{ROOT}/cells/core.spice"
 .include "{ROOT}/cells/aldquad.spice"
 
 xdut      vin notch allpass lowpass bandpass highpass vcm strobe cmp

@@ -13,12 +13,12 @@ xcore           vin vcm notch allpass highpass lowpass bandpass
 xtrim1          lpcap     code0 code1 code2 code3 code4 code5 vdd vss  trim
 xtrim2          bpcap     code0 code1 code2 code3 code4 code5 vdd vss  trim
 
-* Each integrating capacitor sits behind 350 Ohm. The zero at 1/(R*C) puts
-* a phase lead of about 1 degree at 1 MHz into each integrator, which
-* cancels most of the X followers' lag, so Q and the band-pass centre gain
-* stay near their ideal values.
-xrlp            lowpass   lpcap   vss  sky130_fd_pr__res_high_po w=5 l=4.1    $ 350 Ohm
-xrbp            bandpass  bpcap   vss  sky130_fd_pr__res_high_po w=5 l=4.1    $ 350 Ohm
+* Each integrating capacitor sits behind 420 Ohm. The zero at 1/(R*C) puts
+* a phase lead of about 1.2 degrees at 1 MHz into each integrator, which
+* cancels most of the lag of the drawn core's X followers, so Q and the
+* band-pass centre gain stay near their ideal values.
+xrlp            lowpass   lpcap   vss  sky130_fd_pr__res_high_po w=5 l=5.2    $ 420 Ohm
+xrbp            bandpass  bpcap   vss  sky130_fd_pr__res_high_po w=5 l=5.2    $ 420 Ohm
 
 * --------------------------------------------------------------------------
 * Signal ground

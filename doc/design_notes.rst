@@ -128,6 +128,27 @@ present circuit are those of run S6, given in the README.
    the kickback deck). The drivers are 13/1.1, longer than in ddcc, which
    keeps the X loop margin near 70 degrees with the larger Cx.
 
+1.16 X error of ddcc
+   The X error of ddcc at +/-0.2 V into 10 kOhm is the same within
+   0.05 mV in the common-mode and both pair sweeps, so the input pairs add
+   almost nothing. It follows the X follower's finite loop gain: the slope
+   at the centre is 1/(1 + T) with T = 33.5 dB, the drive node rests 12 mV
+   above the mirror node (1.03 mV of X offset), and at the peaks the
+   class-A stage loses gain (T falls to 16 dB at -0.2 V, where the driver
+   needs 42.5 uA against its 42.7 uA limit). T is capped by the bare NMOS
+   mirror output, about 2 MOhm at the drive node. Three attempts put NMOS
+   cascodes on both mirror sides, with their gate from a new 205 kOhm
+   branch, from the existing ncas, and at minimum length from ncas. They
+   gave 0.26 % to 0.89 % and T of 46 dB to 63 dB with unchanged current,
+   offset share, Z resistance and current transfer, but in every one the
+   whole IP lost its DC solution at the slow corner, and the powered-up
+   fallback was rejected on the vcm forcing current (200 nA to 490 nA),
+   since the follower is a ddcc as well. A longer mirror (L = 3) left
+   33 degrees of X loop margin and more degeneration 49 degrees. None was
+   installed. ddcc_allpass has the same cause, and ddcc_highpass pair A at
+   the slow corner another one: the pair B tail under the X gate has 63 mV
+   across it at vcm - 0.46 V against 43 mV of saturation voltage.
+
 2. Filter
 ---------
 
@@ -698,7 +719,7 @@ present circuit are those of run S6, given in the README.
    forcing currents of 0.44 nA or less. The installed ddcc takes the
    normal path.
 
-6.21 Whole IP on the third floorplan (open)
+6.21 Whole IP on the third floorplan
    With the redrawn core listed in the whole-IP configuration and the
    480 Ohm leads of note 2.13, the X loops in the IP held 76.9, 69.9 and
    72.8 degrees (xloop) and the calibration reached 1.017 MHz, 1.016 MHz
@@ -713,6 +734,16 @@ present circuit are those of run S6, given in the README.
    back to the schematic core. The cause is the stable latch of note 2.10,
    which the drawn core's extra lag and capacitance make easier to reach,
    and the fix is the same circuit that removes or releases the latch.
+
+6.22 Whole IP on the extracted core
+   With the latch removed (note 2.14) the whole-IP benches simulate the
+   extracted core, which now holds ddcc_allpass for DDCC2 and measures
+   237,400 um2. The overload burst, the calibration and the latch bench
+   recover at the slow and fast corners where run S7 had failed. With the
+   350 Ohm integrator leads the five-output gain error was 0.32 dB, 0.51 dB
+   and 0.92 dB at tt, slow and fast (outputs bench), with 420 Ohm it is
+   0.30 dB, 0.74 dB and 0.69 dB, so the leads are 420 Ohm. The slow corner,
+   whose followers lag least, rises as the lead grows.
 
 7. Crossings
 ------------
