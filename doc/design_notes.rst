@@ -9,7 +9,7 @@ Each failure met during the design is kept here with its cause and its fix.
 The figures come from the block and sign-off runs of 2026-12-24 and
 2026-12-25 that showed each failure or checked its fix (signoff sim of one
 bench at one corner, or scratch decks where a note says so). Figures of the
-present circuit are those of run S6, given in the README.
+present circuit are those of run S9, given in the README.
 
 1. DDCC+
 --------
@@ -750,36 +750,38 @@ present circuit are those of run S6, given in the README.
 
 Each block's shortest bench and the calibration ran once at four crossing
 corners with ``make crossings`` on 2026-12-25, with the cells of commit
-7b5273b (schematic, the core not yet extracted). The corners are the cold
-low-RC crossing (ss, 1.62 V, -40 C, low R and C), the hot high-RC crossing
-(ff, 1.62 V, 85 C, high R and C) and passives against transistors (ff,
-1.98 V, 27 C, high R and C, and ss, 1.62 V, 27 C, low R and C). The table
-below gives the figures.
+12e49b3 (block benches on the schematic cells, the calibration on the
+extracted core). The corners are the cold low-RC crossing (ss, 1.62 V,
+-40 C, low R and C), the hot high-RC crossing (ff, 1.62 V, 85 C, high R and
+C) and passives against transistors (ff, 1.98 V, 27 C, high R and C, and
+ss, 1.62 V, 27 C, low R and C). The table below gives the figures.
 
-========================================  ===========  ===========  ============  ===========
-Figure                                    cold low RC  hot high RC  fast high RC  slow low RC
-========================================  ===========  ===========  ============  ===========
-X loop margin, worst of five (deg)        69.0         77.9         78.4          72.4
-X error, worst pair (%)                   5.31         4.31         4.57          3.33
-abs(Iz/Ix), worst cell                    1.0116       1.0140       1.0101        1.0135
-Z output resistance (MOhm)                1.18         1.26         2.85          0.89
-Cx (fF)                                   65.3         62.1         58.1          67.0
-bias output (uA)                          6.11         4.16         4.27          6.08
-bias output times R, against tt           1.006        0.985        0.979         1.028
-bias settling, worst ramp (us)            4.8          4.7          5.1           3.7
-largest trim step (%)                     1.74         1.82         1.81          1.73
-trim range C(63)/C(0)                     2.10         2.14         2.14          2.09
-comparator delay (ns)                     2.14         1.84         1.17          2.33
-calibrated code (AC search)               59 (58)      4 (3)        5 (5)         56 (54)
-calibrated f0 (MHz)                       0.994        0.999        1.015         0.990
-Q at the calibrated code                  1.94         2.12         2.09          1.97
-lowest all-pass, notch in the search (V)  0.90, 0.83   0.86, 0.89   1.11, 1.13    0.91, 0.85
-========================================  ===========  ===========  ============  ===========
+==========================================  ===========  ===========  ============  ===========
+Figure                                      cold low RC  hot high RC  fast high RC  slow low RC
+==========================================  ===========  ===========  ============  ===========
+X loop margin, worst of five (deg)          69.2         69.9         70.4          70.6
+X error, worst pair (%)                     5.32         4.30         4.57          3.33
+abs(Iz/Ix), worst cell                      1.0029       1.0040       1.0025        1.0033
+Z resistance, ddcc and ddcc_allpass (MOhm)  1.18, 1.02   1.26, 1.06   2.85, 2.86    0.89, 0.73
+Cx, largest (ddcc_allpass) (fF)             174.6        165.0        150.2         180.5
+bias output (uA)                            6.11         4.16         4.27          6.08
+bias settling, worst ramp (us)              4.8          4.7          5.1           3.7
+largest trim step (%)                       1.74         1.82         1.81          1.73
+trim range C(63)/C(0)                       2.10         2.14         2.14          2.09
+comparator delay (ns)                       2.14         1.84         1.17          2.33
+calibrated code (AC search)                 56 (56)      3 (2)        3 (4)         54 (52)
+calibrated f0 (MHz)                         1.002        0.993        1.027         0.989
+Q at the calibrated code                    1.92         2.15         2.09          1.96
+lowest all-pass, notch in the search (V)    0.90, 0.76   0.84, 0.73   1.09, 0.93    0.91, 0.81
+==========================================  ===========  ===========  ============  ===========
 
 Every block works at the crossings, and calibration lands within 2 codes of
-the AC search with f0 within 1 % of 1 MHz. The bank keeps 4 codes of margin
-at each end (codes 4 and 59). The X error and |Iz/Ix| miss the project's own
-limits here as at the main corners. The Z output resistance falls to
-0.89 MOhm and 1.18 MOhm at the low-R crossings, below the project's 1.5 MOhm,
-because the bias current follows 1/R upward while the Z cascode and load
-keep their sizes. Both stay listed in signoff/pending.
+the AC search with f0 within 2.8 % of 1 MHz. The bank keeps 3 codes of
+margin at the low end (code 3 at both high-RC crossings) and 7 at the high
+end. The X error misses the project's own limit here as at the main
+corners. The Z output resistance falls to between 0.73 MOhm and 1.26 MOhm
+at three of the four crossings, below the project's 1.5 MOhm, because the
+bias current follows 1/R upward, and at 85 C the output conductance rises,
+while the Z cascode and load keep their sizes. ddcc_allpass, whose stage
+carries 1.5 times the current, is the lowest. Both stay listed in
+signoff/pending.

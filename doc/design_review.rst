@@ -462,7 +462,7 @@ added the vcm detector. The table below gives both reviews' findings.
      - idd rises by 22.4 uA to 376.4 uA at tt. With the low-offset ddcc of
        design notes 2.5 the sum would be about 400 uA.
      - moderate
-     - Accepted at 382 uA with the detector and the 6 uA bias diode of
+     - Accepted at 384 uA (S9) with the detector and the 6 uA bias diode of
        ddcc_allpass. The low-offset ddcc is not installed.
      - ``idd`` at tt.
    * - L4

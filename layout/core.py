@@ -207,18 +207,7 @@ ALLPASS_ROWS = [
     [("res flipped", ["xrpx", "xrpz"]), ("res flipped", ["xrfd", "xrfo"]),
      ("res flipped", ["xrpc", "xrpl"]), ("res flipped", ["xrpb"]), ("res flipped", ["xrpcb"]),
      ("res", ["xrcb"]), ("res", ["xrmd", "xrmo"])],
-    [("single", ["xmb", "xmsb"]), ("comb", ["xmspc"]), ("single", ["xncb", "xnlb"])],
-    [("centroid", ["xppb", "xppc", "xppl"]), ("single", ["xppcb"])],
-    ("section", [("pair", ["xmt1", "xmt2"]), ("res flipped", ["xrsa"])],
-                [("isolated", ["xm1", "xm2"])]),
-    [("pair", ["xpfd", "xpfo"])],
-    [("pair", ["xnmd", "xnmo"])],
-    [("pair", ["xpcd", "xpco"])],
-    ("section", [("pair", ["xmt3", "xmt4"]), ("res flipped", ["xrsb"])],
-                [("isolated", ["xm3", "xm4"])]),
-    [("comb", ["xnl8", "xnl9"]), ("pair", ["xn8", "xn9"]), ("pair", ["xnc9", "xnc8"])],
-    [("pair", ["xppz", "xppx"])],
-]
+] + DDCC_ROWS[1:]
 
 # y1 of DDCC3 is the notch node, so pair A goes on top next to the ports,
 # where the notch trunk is shortest.
