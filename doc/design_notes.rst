@@ -421,6 +421,16 @@ present circuit are those of run S9, given in the README.
    no DC solution at the slow corner (xloop, thd and cal failed there), so
    the detector has none.
 
+2.16 Operating point with the detector
+   With the vcm detector in the hold logic, the xloop bench found no DC
+   solution at the slow corner even with low-pass and band-pass forced
+   through their chokes (the point was ngspice's transient one, with
+   forcing currents near 10 pA). With the detector disconnected, or with
+   the first-cut ddcc_allpass, the same deck converged, so the failure is
+   numerical. The whole-IP AC benches now force vcm at DC as well, and the
+   point is accepted only when all three forcing currents stay below
+   100 nA (16 nA on vcm at the slow corner).
+
 3. Bias and comparator
 ----------------------
 
