@@ -255,7 +255,10 @@ present circuit are those of run S9, given in the README.
    loop margin at the slow corner and 3.83 mV per ddcc. The decision phase
    error therefore stays at 0.511 rad in the installed design. The next
    design must remove the stable latch of the filter, or release it, and
-   keep the X follower flat to 10 MHz with a fast mirror.
+   keep the X follower flat to 10 MHz with a fast mirror. The latch is
+   removed since (note 2.14), and the installed design with the extracted
+   core gives 0.565 rad (run S9), so the flat X follower remains the open
+   part.
 
 2.6 Overload recovery at the fast corner
    With the sink limiter the filter recovers from a 1.4 Vpp burst at tt and
