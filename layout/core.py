@@ -90,24 +90,26 @@ HIGHPASS_CAPACITORS = {
 COMPENSATION = ["xrz", "xcc"]
 
 # ddcc_allpass is ddcc with a stronger X and Z stage
-ALLPASS_MOSFETS = dict(DDCC_MOSFETS,
-    xn8=   ("nfet_01v8",  13,     1.1,   2, 1),
-    xn9=   ("nfet_01v8",  13,     1.1,   2, 1),
-    xnl8=  ("nfet_01v8",  96,     1,     4, 2),
-    xnl9=  ("nfet_01v8",  96,     1,     4, 2),
-    xnc8=  ("nfet_01v8",  12,     0.5,   2, 1),
-    xnc9=  ("nfet_01v8",  12,     0.5,   2, 1),
-    xmsb=  ("nfet_01v8",  60,     2,     2, 2),
-    xppb=  ("pfet_01v8",  21.6,   2,     3, 2),
-    xppx=  ("pfet_01v8",  270,    4,     4, 2),
-    xppz=  ("pfet_01v8",  270,    4,     4, 2),
-)
+ALLPASS_MOSFETS = {
+    **DDCC_MOSFETS,
+    "xn8":    ("nfet_01v8",  13,     1.1,   2, 1),
+    "xn9":    ("nfet_01v8",  13,     1.1,   2, 1),
+    "xnl8":   ("nfet_01v8",  96,     1,     4, 2),
+    "xnl9":   ("nfet_01v8",  96,     1,     4, 2),
+    "xnc8":   ("nfet_01v8",  12,     0.5,   2, 1),
+    "xnc9":   ("nfet_01v8",  12,     0.5,   2, 1),
+    "xmsb":   ("nfet_01v8",  60,     2,     2, 2),
+    "xppb":   ("pfet_01v8",  21.6,   2,     3, 2),
+    "xppx":   ("pfet_01v8",  270,    4,     4, 2),
+    "xppz":   ("pfet_01v8",  270,    4,     4, 2),
+}
 
-ALLPASS_RESISTORS = dict(HIGHPASS_RESISTORS,
-    xrpb=  ("1p41",  46.9,    1),
-    xrpx=  ("2p85",  13.8,    1),
-    xrpz=  ("2p85",  13.8,    1),
-)
+ALLPASS_RESISTORS = {
+    **HIGHPASS_RESISTORS,
+    "xrpb":   ("1p41",  46.9,    1),
+    "xrpx":   ("2p85",  13.8,    1),
+    "xrpz":   ("2p85",  13.8,    1),
+}
 
 # R1 and R2 in A B B A order, R3 beside them, all of one 5 kOhm strip
 CORE_RESISTORS = {
