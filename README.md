@@ -51,14 +51,14 @@ Table 1 gives the rows of the specification and the project's main rows.
 
 | Row | Limit | tt | slow | fast | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|
-| f0 after calibration (MHz) | 0.95 to 1.05 | 1.005 | 1.002 | 1.013 | extracted core | S9 | met |
+| f0 after calibration, no mismatch (MHz) | 0.95 to 1.05 | 1.005 | 1.002 | 1.013 | extracted core | S9 | met without mismatch |
 | calibration done after reset release (us) | at most 60 | 49.7 | 49.7 | 49.7 | extracted core | S9 | met |
 | final code (AC search gives) | within 2 | 23 (23) | 7 (7) | 46 (47) | extracted core | S9 | met |
 | band-pass Q at the final code | 1.7 to 2.3 | 2.02 | 1.95 | 2.08 | extracted core | S9 | met |
 | gain error of the five outputs (dB) | at most 1 | 0.30 | 0.74 | 0.69 | extracted core | S9 | met |
 | notch depth, worst of 50 mismatch samples (dB) | at least 20 | 31.0 | | | extracted core | S9 | met |
 | decision phase error, 3 sigma of 50 samples (rad) | within 0.1 | 0.565 | | | extracted core | S9 | not met, pending |
-| band-pass THD, 200 mVpp at f0 (%) | at most 1 | | 0.21 | | extracted core | S9 | met |
+| band-pass THD, 200 mVpp at f0, strobe stopped (%) | at most 1 | | 0.21 | | extracted core | S9 | met |
 | supply current (uA) | at most 400 | 384 | | | extracted core | S9 | met |
 | X loop phase margin, worst of five (deg) | at least 60 | 70.3 | 68.6 | 70.9 | schematic | S9 | met |
 | bias reference current after 1 us and 100 us ramps (uA) | at least 1 | 2.64 | 1.85 | 3.65 | schematic | S9 | met |
@@ -73,11 +73,16 @@ Table 1 gives the rows of the specification and the project's main rows.
 | SAR flow violations and slack | 0, at least 0 | | | | | | not built yet |
 
 Every whole-IP transient starts from a cold supply ramp through the 25 us
-hold. No mismatch sample latches any more (design notes 2.14), and both
-stretch rows are met in S9: the notch is 30 dB deep or more in every
-sample, and f0 lies within 3 %. The band-pass offset over the 50 samples is
-33.3 mV sigma, with the comparator at 3.0 mV sigma, which sets the phase
-error of 0.565 rad. A redesigned ddcc met the row in a scratch run
+hold. No mismatch sample latches any more (design notes 2.14), and the
+notch is 30 dB deep or more in every sample of S9, which meets its stretch
+row.
+
+f0 after calibration is given without mismatch. The untrimmed offsets of
+the phase error row, which is not met, move the calibrated f0, and some
+mismatch samples end outside 1.00 MHz +/-5 % (failing). The 3 % stretch
+row is met only without mismatch. The band-pass offset over the 50 samples
+is 33.3 mV sigma, with the comparator at 3.0 mV sigma, which sets the
+phase error of 0.565 rad. A redesigned ddcc met the row in a scratch run
 (0.073 rad) but failed the gain error, and was not installed (design notes
 2.5).
 
@@ -156,7 +161,7 @@ The top cell `aldquad` has the ports in the table below.
 | vin | input | filter input, referenced to vcm |
 | notch, allpass, lowpass, bandpass, highpass | output | the five filter outputs |
 | vcm | output | signal ground, 0.67 VDD |
-| strobe | input | comparator clock, rising at each rising zero crossing of the tone |
+| strobe | input | comparator clock, rising at each rising zero crossing of the tone, needed only until done rises |
 | cmp | output | decision, 1 when band-pass is above vcm at the strobe |
 | code0 to code5 | input | trim code from sar_cal |
 | hold | input | high during reset: filter DDCC+ unbiased, low-pass and band-pass tied to vcm |
@@ -170,10 +175,37 @@ for at least 25 us after the supply passes 90 %, which covers bias settling
 while rst_n is low and fall with it. After release each bit takes eight
 strobe periods, and done rises 49.5 us after release with the code frozen.
 
+The strobe is needed only until done rises, and should be stopped then.
+Each strobe edge kicks the band-pass node through the comparator, and with
+the strobe left running the band-pass THD at 200 mVpp is several times
+that of Table 1, which is taken with the strobe stopped (still within 1 %
+at the slow corner). The supply current of Table 1 is taken with the
+strobe running.
+
+The code is found once, after reset, and is then held, so it does not
+track temperature. Under a held code f0 moves with temperature (the
+poly resistors alone move it by about 6 % over -40 C to 85 C), and a
+calibration made at one end of the temperature range leaves f0 outside
+1.00 MHz +/-5 % at the other end.
+
 If vcm falls below about 0.7 V at any time, the top holds the filter as the
 hold input does until vcm has recovered. A calibration that such a fault
-interrupts can end on a wrong code without any sign at the ports, so the
-calibration must be run again after a supply or vcm fault.
+interrupts can end on a wrong code without any sign at the ports. The
+calibration must therefore be run again after a supply or vcm fault, and
+after a large change of temperature.
+
+Every figure of this datasheet is taken with the loads in the next table,
+which are the most that the outputs may drive. Notch, all-pass and
+high-pass are the X nodes of the current conveyors, whose follower loops
+lose phase margin with capacitance. Low-pass and band-pass are the
+integrating nodes, so any load there moves f0 and Q unless it is connected
+during calibration.
+
+| Output | Maximum load |
+|---|---|
+| notch, allpass, highpass | 20 fF of gate load each |
+| lowpass, bandpass | 50 fF of gate load each, connected during calibration |
+| cmp | 10 fF |
 
 ## 5. Repository
 
