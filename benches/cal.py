@@ -4,12 +4,9 @@
 
 import math
 import os
-import re
-import subprocess
-import sys
 from pathlib import Path
 
-from aldquad import measure, post
+from aldquad import measure, ngspice, post
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -249,36 +246,17 @@ end
 """
 
 
-def simulate(name, text):
-    deck = FOLDER / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=FOLDER, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (FOLDER / f"{name}.log").write_text(log)
-    trouble = re.findall(r"(?im)^\s*(?:error|fatal)\b.*$|^.*(?:simulation\(s\) aborted|timestep too small|meas.*failed!).*$", log)
-    if done.returncode != 0 or trouble:
-        raise measure.MeasureError(f"{name}: ngspice failed ({trouble[:2] or done.returncode}); see {deck.with_suffix('.log')}")
-    return log
-
-
-def figure(log, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    if not found:
-        raise measure.MeasureError(f"no {name} in the log")
-    return float(found[-1])
-
-
 def main():
-    log = simulate("cal_tran", TRANSIENT)
-    done_us, code = figure(log, "done_us"), int(figure(log, "code"))
-    allpass_min, notch_min = figure(log, "allpass_min"), figure(log, "notch_min")
-    rest = {name: figure(log, name) for name in ("lowpass_up", "lowpass_drift", "bandpass_up", "bandpass_drift", "vcm_up")}
+    log = ngspice.simulate(FOLDER, "cal_tran", TRANSIENT)
+    done_us, code = ngspice.figure(log, "done_us"), int(ngspice.figure(log, "code"))
+    allpass_min, notch_min = ngspice.figure(log, "allpass_min"), ngspice.figure(log, "notch_min")
+    rest = {name: ngspice.figure(log, name) for name in ("lowpass_up", "lowpass_drift", "bandpass_up", "bandpass_drift", "vcm_up")}
 
     final = "\n".join(f"alterparam bit{bit} = {code >> bit & 1}" for bit in range(6))
-    log = simulate("cal_ac", ACDECK.format(circuit=CIRCUIT, vdd=VDD, final=final, clipped=CLIPPED,
+    log = ngspice.simulate(FOLDER, "cal_ac", ACDECK.format(circuit=CIRCUIT, vdd=VDD, final=final, clipped=CLIPPED,
                                            rejected=REJECTED, **rest))
-    ideal = int(figure(log, "const.ideal_code"))
-    clipped_steps = int(figure(log, "const.clipped_steps"))
+    ideal = int(ngspice.figure(log, "const.ideal_code"))
+    clipped_steps = int(ngspice.figure(log, "const.clipped_steps"))
     if clipped_steps:
         raise measure.MeasureError(f"{clipped_steps} steps of the AC code search stayed on a clipped operating point")
     fit = post.cal(FOLDER)
@@ -294,8 +272,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.run(main)
