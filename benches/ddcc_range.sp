@@ -2,7 +2,7 @@ ddcc_range: DDCC+ input range, X error, loop gain and compression
 * ==========================================================================
 * ddcc_range.sp  DDCC+ range, X error and compression
 * ==========================================================================
-.include ../cells/ddcc.spice
+.include ../cells/ddcc_notch.spice
 .include ../cells/ddcc_allpass.spice
 .include ../cells/ddcc_highpass.spice
 .include ../cells/bias.spice
@@ -67,7 +67,7 @@ bhalfm2 halfm2  0       v = v(cm) - v(step)*0.1/0.46
 rc2y1   up2     y1_c2   1k
 rc2y2   up2     y2_c2   1k
 rc2y3   up2     y3_c2   1k
-xc2     y1_c2 y2_c2 y3_c2 x_c2 z_c2 biasc2 vdd 0 ddcc
+xc2     y1_c2 y2_c2 y3_c2 x_c2 z_c2 biasc2 vdd 0 ddcc_notch
 xrc2    x_c2    cm      0       sky130_fd_pr__res_high_po_1p41 l=42.2
 cc2     x_c2    0       24f
 vzc2    z_c2    cm      0
@@ -75,7 +75,7 @@ vzc2    z_c2    cm      0
 ra2y1   halfp2  y1_a2   1k
 ra2y2   halfm2  y2_a2   1k
 ra2y3   cm      y3_a2   1k
-xa2     y1_a2 y2_a2 y3_a2 x_a2 z_a2 biasa2 vdd 0 ddcc
+xa2     y1_a2 y2_a2 y3_a2 x_a2 z_a2 biasa2 vdd 0 ddcc_notch
 xra2    x_a2    cm      0       sky130_fd_pr__res_high_po_1p41 l=42.2
 ca2     x_a2    0       24f
 vza2    z_a2    cm      0
@@ -83,7 +83,7 @@ vza2    z_a2    cm      0
 rb2y1   cm      y1_b2   1k
 rb2y2   cm      y2_b2   1k
 rb2y3   up2     y3_b2   1k
-xb2     y1_b2 y2_b2 y3_b2 x_b2 z_b2 biasb2 vdd 0 ddcc
+xb2     y1_b2 y2_b2 y3_b2 x_b2 z_b2 biasb2 vdd 0 ddcc_notch
 xrb2    x_b2    cm      0       sky130_fd_pr__res_high_po_1p41 l=42.2
 cb2     x_b2    0       24f
 vzb2    z_b2    cm      0
@@ -124,7 +124,7 @@ rgy1    ing     y1_g    1k
 rgy2    cm      y2_g    1k
 rgy3    cm      y3_g    1k
 vddg    vdd     vdd_g   0
-xg      y1_g y2_g y3_g x_g z_g biasg vdd_g 0 ddcc
+xg      y1_g y2_g y3_g x_g z_g biasg vdd_g 0 ddcc_notch
 xrg     x_g     cm      0       sky130_fd_pr__res_high_po_1p41 l=42.2
 cg      x_g     0       24f
 vzg     z_g     cm      0

@@ -2,7 +2,7 @@ ddcc_transfer: DDCC+ Z to X current transfer and Z output resistance
 * ==========================================================================
 * ddcc_transfer.sp  DDCC+ current transfer and Z resistance
 * ==========================================================================
-.include ../cells/ddcc.spice
+.include ../cells/ddcc_notch.spice
 .include ../cells/ddcc_allpass.spice
 .include ../cells/ddcc_highpass.spice
 .include ../cells/bias.spice
@@ -27,9 +27,9 @@ ry22    cm      y2_2    1k
 ry23    cm      y3_2    1k
 
 * ------------------------------------------------------------
-* ---- ddcc with the ddcc1 load ----
+* ---- ddcc_notch with the ddcc1 load ----
 * ------------------------------------------------------------
-xd      y1 y2 y3 x z bias1 vdd 0 ddcc
+xd      y1 y2 y3 x z bias1 vdd 0 ddcc_notch
 vix     x       x_load  0
 xrl     x_load  cm      0       sky130_fd_pr__res_high_po_1p41 l=42.2
 cl      x_load  0       24f
@@ -82,7 +82,7 @@ let phase2 = 180/pi*ph(ratio2)
 let cx = 1e15*imag((i(viz) - i(vix))/v(x))/(2*pi*1e6)
 let cx3 = 1e15*imag((i(viz3) - i(vix3))/v(x3))/(2*pi*1e6)
 let cx2 = 1e15*imag((i(viz2) - i(vix2))/v(x2))/(2*pi*1e6)
-* ddcc, ddcc_highpass, then ddcc_allpass
+* ddcc_notch, ddcc_highpass, then ddcc_allpass
 echo "iz_ix_mag = $&mag"
 echo "iz_ix_mag = $&mag3"
 echo "iz_ix_mag = $&mag2"

@@ -1,5 +1,5 @@
 # ==========================================================================
-# offset_share.py  ddcc offset share of each device group
+# offset_share.py  DDCC1 offset share of each device group
 # ==========================================================================
 
 import math
@@ -60,9 +60,9 @@ def kit_mismatch():
 
 def ddcc_lines():
     text = NETLIST.read_text().replace("\n+", " ")
-    match = re.search(r"^\.subckt\s+ddcc\s+(.*?)$(.*?)^\.ends\s+ddcc\b", text, re.M | re.S | re.I)
+    match = re.search(r"^\.subckt\s+ddcc_notch\s+(.*?)$(.*?)^\.ends\s+ddcc_notch\b", text, re.M | re.S | re.I)
     if not match:
-        sys.exit("error: offset_share: no ddcc subcircuit in the netlist")
+        sys.exit("error: offset_share: no ddcc_notch subcircuit in the netlist")
     pins = match.group(1).split()
     lines = [l.split("$")[0].strip() for l in match.group(2).splitlines()]
     return pins, [l for l in lines if l and not l.startswith("*")]
@@ -134,7 +134,7 @@ def main():
                     f"echo STEP {name} $&dvos $&dze",
                     f"alter v.xd.{source} dc = 0"]
 
-    deck = f"""offset_share  ddcc offset share of each device group
+    deck = f"""offset_share  DDCC1 offset share of each device group
 .include "{HEADER}"
 .include "{NETLIST}"
 {cell}

@@ -35,7 +35,7 @@ R_UNIT = "sky130_fd_pr__res_high_po_1p41 l=42.2"
 R_QUAD = "sky130_fd_pr__res_high_po_1p41 l=168.8"
 CONVEYORS = [
     # label, cell, y1 driven, Z tied to X, resistors from X to vcm (in series), X capacitance
-    ("ddcc1: R1 plus one gate and wire", "ddcc", True, False, [[R_UNIT]], "24f"),
+    ("ddcc1: R1 plus one gate and wire", "ddcc_notch", True, False, [[R_UNIT]], "24f"),
     ("ddcc2: R2 plus one gate and wire", "ddcc_allpass", True, False, [[R_UNIT]], "24f"),
     ("ddcc3: R3 (four units) plus one gate and wire", "ddcc_highpass", True, False, [[R_UNIT] * 4], "24f"),
     ("signal-ground buffer: R1, R2, R3", "ddcc", True, True, [[R_UNIT], [R_UNIT], [R_QUAD]], "0.1p"),

@@ -13,12 +13,12 @@ xcore           vin vcm notch allpass highpass lowpass bandpass
 xtrim1          lpcap     code0 code1 code2 code3 code4 code5 vdd vss  trim
 xtrim2          bpcap     code0 code1 code2 code3 code4 code5 vdd vss  trim
 
-* Each integrating capacitor sits behind 420 Ohm. The zero at 1/(R*C) puts
-* a phase lead of about 1.2 degrees at 1 MHz into each integrator, which
+* Each integrating capacitor sits behind 540 Ohm. The zero at 1/(R*C) puts
+* a phase lead of about 1.5 degrees at 1 MHz into each integrator, which
 * cancels most of the lag of the drawn core's X followers, so Q and the
 * band-pass centre gain stay near their ideal values.
-xrlp            lowpass   lpcap   vss  sky130_fd_pr__res_high_po w=5 l=5.2    $ 420 Ohm
-xrbp            bandpass  bpcap   vss  sky130_fd_pr__res_high_po w=5 l=5.2    $ 420 Ohm
+xrlp            lowpass   lpcap   vss  sky130_fd_pr__res_high_po w=5 l=7.0    $ 540 Ohm
+xrbp            bandpass  bpcap   vss  sky130_fd_pr__res_high_po w=5 l=7.0    $ 540 Ohm
 
 * --------------------------------------------------------------------------
 * Signal ground
@@ -29,13 +29,20 @@ xbuffer         vref vref vref vcm vcm ibias4 vdd vss  ddcc
 
 * Damping network on vcm. With the tone referenced to vcm, the filter
 * loads vcm with about -100 uS from 1.5 MHz to 40 MHz, and the follower's
-* inductive output resonated with it near 10 MHz. 1.5 kOhm in series with
-* 30 pF holds the vcm load conductance positive above 1 MHz.
-xrdamp          vcm       damp   vss  sky130_fd_pr__res_high_po w=2 l=8.0    $ 1.5 kOhm, near sqrt(L/C) of the follower
-xcdamp1         damp      vss         sky130_fd_pr__cap_mim_m3_1 w=61 l=61   $ 4 x 7.5 pF
+* inductive output resonated with it near 10 MHz. The network holds the
+* vcm load conductance positive above 1 MHz. Above the follower's 10 MHz
+* crossover it is all that holds vcm, which is the return of R1, R2 and R3
+* and a Y input of the filter DDCC+, so its resistor is kept low for their
+* X loops, which cross over at 20 MHz to 40 MHz.
+xrdamp          vcm       damp   vss  sky130_fd_pr__res_high_po w=2 l=3.8    $ 820 Ohm
+xcdamp1         damp      vss         sky130_fd_pr__cap_mim_m3_1 w=61 l=61   $ 8 x 7.5 pF, corner near 3.3 MHz
 xcdamp2         damp      vss         sky130_fd_pr__cap_mim_m3_1 w=61 l=61
 xcdamp3         damp      vss         sky130_fd_pr__cap_mim_m3_1 w=61 l=61
 xcdamp4         damp      vss         sky130_fd_pr__cap_mim_m3_1 w=61 l=61
+xcdamp5         damp      vss         sky130_fd_pr__cap_mim_m3_1 w=61 l=61
+xcdamp6         damp      vss         sky130_fd_pr__cap_mim_m3_1 w=61 l=61
+xcdamp7         damp      vss         sky130_fd_pr__cap_mim_m3_1 w=61 l=61
+xcdamp8         damp      vss         sky130_fd_pr__cap_mim_m3_1 w=61 l=61
 xbias           ibias1 ibias2 ibias3 ibias4 ibias5 vref vdd vss  bias
 
 * --------------------------------------------------------------------------

@@ -7,9 +7,9 @@
 * --------------------------------------------------------------------------
 * Current conveyors
 * --------------------------------------------------------------------------
-* DDCC3 drives the 40 kOhm R3 and has its own compensation.
+* Each DDCC+ has a cell of its own, with the compensation of its load.
 *               y1     y2    y3    x         z    ibias   supplies
-xddcc1          vin    bp    vcm   notch     lp   ibias1  vdd vss  ddcc
+xddcc1          vin    bp    vcm   notch     lp   ibias1  vdd vss  ddcc_notch
 xddcc2          bp     vin   bp    allpass   lp   ibias2  vdd vss  ddcc_allpass
 xddcc3          notch  lp    vcm   highpass  bp   ibias3  vdd vss  ddcc_highpass
 

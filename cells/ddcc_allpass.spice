@@ -119,4 +119,13 @@ xrpz    vdd     z_load  vss         sky130_fd_pr__res_high_po_2p85 l=13.8
 xppx    x       pbias x_load vdd    sky130_fd_pr__pfet_01v8 w=270  l=4   ad=78.3  as=78.3  pd=540.58 ps=540.58 $ 6.25 x the bias diode W/L, 34 uA
 xppz    z       pbias z_load vdd    sky130_fd_pr__pfet_01v8 w=270  l=4   ad=78.3  as=78.3  pd=540.58 ps=540.58 $ L = 4 um: 1.6 M or more over vcm +/-0.2 V
 
+* ------------------------------------------------------------
+* ---- Compensation ----
+* ------------------------------------------------------------
+* vin, referenced to vcm, is y2 of this cell, so vcm's impedance near the
+* crossover also costs this loop margin inside the IP (55 degrees at the
+* slow corner without the capacitor). A capacitor alone keeps the lag
+* small, because the lag of DDCC2 raises Q while that of DDCC1 lowers it.
+xcd     drive   vss                 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1                                     $ 10 fF
+
 .ends ddcc_allpass

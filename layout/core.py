@@ -23,8 +23,8 @@ DEVICES = OUT / "devices"
 # schematic, since the extracted netlist carries a head resistance for
 # every strip. MIM capacitors: width and length.
 #
-# ddcc_highpass has the devices of ddcc plus its compensation (xrz, xcc),
-# so the HIGHPASS tables with leave=COMPENSATION draw ddcc.
+# ddcc_highpass and ddcc_notch have the devices of ddcc plus a compensation
+# network (xrz, xcc), and ddcc_allpass a drive capacitor (xcd) instead.
 HIGHPASS_MOSFETS = {
     "xmb":    ("nfet_01v8",  50,     2,     5, 2),
     "xmsb":   ("nfet_01v8",  20,     2,     2, 2),
@@ -80,14 +80,21 @@ HIGHPASS_RESISTORS = {
     "xrmo":   ("1p41",  24.4,    1),
     "xrpx":   ("2p85",  23.3,    1),
     "xrpz":   ("2p85",  23.3,    1),
-    "xrz":    ("0p69",  32,      1),
+    "xrz":    ("0p69",  24,      1),
 }
 
 HIGHPASS_CAPACITORS = {
-    "xcc":    (11, 11),
+    "xcc":    (12, 12),
 }
 
-COMPENSATION = ["xrz", "xcc"]
+NOTCH_RESISTORS = {
+    **HIGHPASS_RESISTORS,
+    "xrz":    ("0p35",  19.1,    1),
+}
+
+NOTCH_CAPACITORS = {
+    "xcc":    (5.33, 5.33),
+}
 
 # ddcc_allpass is ddcc with a stronger X and Z stage
 ALLPASS_MOSFETS = {
@@ -109,6 +116,10 @@ ALLPASS_RESISTORS = {
     "xrpb":   ("1p41",  46.9,    1),
     "xrpx":   ("2p85",  13.8,    1),
     "xrpz":   ("2p85",  13.8,    1),
+}
+
+ALLPASS_CAPACITORS = {
+    "xcd":    (2.1, 2.1),
 }
 
 # R1 and R2 in A B B A order, R3 beside them, all of one 5 kOhm strip
@@ -169,6 +180,7 @@ HIGHPASS_NETS = {
     "xrpz":   ("vdd",         "z_load"),
     "xrz":    ("drive",       "comp"),
     "xcc":    ("comp",        "vss"),
+    "xcd":    ("drive",       "vss"),
 }
 
 # --------------------------------------------------------------------------
@@ -196,7 +208,7 @@ DDCC_ROWS = [
     ("section", [("pair", ["xmt1", "xmt2"]), ("res flipped", ["xrsa"])],
                 [("isolated", ["xm1", "xm2"])]),
     [("pair", ["xpfd", "xpfo"])],
-    [("pair", ["xnmd", "xnmo"])],
+    [("pair", ["xnmd", "xnmo"]), ("res bare", ["xrz"]), ("mim", ["xcc", "xcd"])],
     [("pair", ["xpcd", "xpco"])],
     ("section", [("pair", ["xmt3", "xmt4"]), ("res flipped", ["xrsb"])],
                 [("isolated", ["xm3", "xm4"])]),
@@ -240,7 +252,7 @@ RESISTOR_PORTS = ["notch", "allpass", "highpass", "vcm", "vss"]
 
 # Core instances: DDCC+ ports in the order above
 CORE_DDCC = [
-    ("xddcc1", "ddcc",          ["vin", "bp", "vcm", "notch", "lp", "ibias1", "vdd", "vss"]),
+    ("xddcc1", "ddcc_notch",    ["vin", "bp", "vcm", "notch", "lp", "ibias1", "vdd", "vss"]),
     ("xddcc2", "ddcc_allpass",  ["bp", "vin", "bp", "allpass", "lp", "ibias2", "vdd", "vss"]),
     ("xddcc3", "ddcc_highpass", ["notch", "lp", "vcm", "highpass", "bp", "ibias3", "vdd", "vss"]),
 ]
@@ -1077,10 +1089,10 @@ class Block:
 # Build
 # --------------------------------------------------------------------------
 def block_rows():
-    ddcc = Circuit(DDCC_MOSFETS, HIGHPASS_RESISTORS, HIGHPASS_CAPACITORS, HIGHPASS_NETS, leave=COMPENSATION)
-    allpass = Circuit(ALLPASS_MOSFETS, ALLPASS_RESISTORS, HIGHPASS_CAPACITORS, HIGHPASS_NETS, leave=COMPENSATION)
+    notch = Circuit(DDCC_MOSFETS, NOTCH_RESISTORS, NOTCH_CAPACITORS, HIGHPASS_NETS)
+    allpass = Circuit(ALLPASS_MOSFETS, ALLPASS_RESISTORS, ALLPASS_CAPACITORS, HIGHPASS_NETS, leave=["xrz"])
     highpass = Circuit(HIGHPASS_MOSFETS, HIGHPASS_RESISTORS, HIGHPASS_CAPACITORS, HIGHPASS_NETS)
-    return {"ddcc": ddcc.rows(DDCC_ROWS), "ddcc_allpass": allpass.rows(ALLPASS_ROWS),
+    return {"ddcc_notch": notch.rows(DDCC_ROWS), "ddcc_allpass": allpass.rows(ALLPASS_ROWS),
             "ddcc_highpass": highpass.rows(HIGHPASS_ROWS),
             "core_resistors": resistor_rows()}
 
@@ -1174,8 +1186,8 @@ def draw_resistors(core, devices, row, left, bottom, track_y):
 
 
 def draw_core():
-    layout, blocks, devices, every = draw_blocks(["ddcc", "ddcc_allpass", "ddcc_highpass", "core_resistors"],
-                                                 labels=False, blocks_of=["ddcc", "ddcc_allpass", "ddcc_highpass"])
+    layout, blocks, devices, every = draw_blocks(["ddcc_notch", "ddcc_allpass", "ddcc_highpass", "core_resistors"],
+                                                 labels=False, blocks_of=["ddcc_notch", "ddcc_allpass", "ddcc_highpass"])
     core = layout.create_cell("core")
     instances = {name: (block, nets) for name, block, nets in CORE_DDCC}
 
