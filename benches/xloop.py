@@ -14,10 +14,10 @@ HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = Path(os.environ["SIGNOFF_NETLIST"])
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 
-# Final codes of the calibration at the three corners. Other corners take
-# the typical code. The X loops cross over near 40 MHz, where the trim
-# banks sit behind the 420 Ohm integrator leads, so the code barely moves
-# their margin.
+# The calibration ends within one code of these at the three corners, and
+# other corners take the typical code. The X loops cross over at 17 MHz
+# to 40 MHz, where the trim banks sit behind the integrator leads, so the
+# code barely moves their margin.
 CODES = {"tt": 23, "slow": 7, "fast": 46}
 TYPICAL_CODE = 24
 
@@ -247,9 +247,9 @@ alter {source} acmag = 0
 #
 # Inside the IP the gate-to-X path of a filter DDCC+ also runs through the
 # integrators, whose loops null it near f0, so T of DDCC1 dips through
-# 0 dB around 1 MHz. The X follower crosses over near 40 MHz, where the
-# integrating nodes are held by their capacitors, and only that last
-# crossing is taken for these three loops.
+# 0 dB around 1 MHz. The X follower crosses over at 17 MHz to 40 MHz,
+# where the integrating nodes are held by their capacitors, and only that
+# last crossing is taken for these three loops.
 LOOP = """
 meas ac ugf{n} when tdb{n}=0 fall={first}
 meas ac ugf{n}last when tdb{n}=0 fall=last

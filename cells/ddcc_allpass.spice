@@ -123,9 +123,9 @@ xppz    z       pbias z_load vdd    sky130_fd_pr__pfet_01v8 w=270  l=4   ad=78.3
 * ---- Compensation ----
 * ------------------------------------------------------------
 * vin, referenced to vcm, is y2 of this cell, so vcm's impedance near the
-* crossover also costs this loop margin inside the IP (55 degrees at the
-* slow corner without the capacitor). A capacitor alone keeps the lag
-* small, because the lag of DDCC2 raises Q while that of DDCC1 lowers it.
+* crossover also takes margin from this loop inside the IP. The capacitor
+* is kept small, because the lag of DDCC2 raises Q while that of DDCC1
+* lowers it.
 xcd     drive   vss                 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1                                     $ 10 fF
 
 .ends ddcc_allpass

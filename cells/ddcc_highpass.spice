@@ -122,6 +122,6 @@ xppz    z       pbias z_load vdd    sky130_fd_pr__pfet_01v8 w=85.44 l=2  ad=24.7
 * 50 MHz, so the drive node gets a capacitor, and the series zero sits near
 * that pole.
 xrz     drive   comp    vss         sky130_fd_pr__res_high_po_0p69 l=24                                      $ 11.8 k, zero near the x pole
-xcc     comp    vss                 sky130_fd_pr__cap_mim_m3_1 w=12 l=12                                       $ 295 fF, 69 degrees inside the IP at slow
+xcc     comp    vss                 sky130_fd_pr__cap_mim_m3_1 w=12 l=12                                       $ 295 fF, crossover near 30 MHz
 
 .ends ddcc_highpass

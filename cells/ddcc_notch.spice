@@ -115,12 +115,11 @@ xppz    z       pbias z_load vdd    sky130_fd_pr__pfet_01v8 w=90   l=2   ad=26.1
 * ------------------------------------------------------------
 * ---- Compensation ----
 * ------------------------------------------------------------
-* These two lines are the only difference from ddcc. R1 returns the X
+* These two lines are the only devices that ddcc lacks. R1 returns the X
 * current into vcm, and vcm is y3 and, through the tone source, y1 of this
-* cell. Near 40 MHz vcm is about 1 kOhm and nearly resistive, so part of
-* the X signal comes back in phase and cost the loop up to 18 degrees
-* inside the IP. The network moves the crossover to about 20 MHz, and its
-* zero keeps the phase there.
+* cell. Near 40 MHz vcm is close to 1 kOhm and nearly resistive, so part
+* of the X signal comes back in phase inside the IP. The network moves the
+* crossover to about 18 MHz, and its zero keeps the phase there.
 xrz     drive   comp    vss         sky130_fd_pr__res_high_po_0p35 l=19.1                                    $ 20 k, zero near 130 MHz
 xcc     comp    vss                 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33                                   $ 60 fF, crossover near 20 MHz
 

@@ -160,7 +160,8 @@ present circuit are those of run S9, given in the README.
    output and left a plain operating point on a latched solution. A damping
    network of 1.5 kOhm in series with 30 pF on vcm keeps the load
    conductance positive above 1 MHz. The filter then settles, and a plain
-   operating point finds the proper state.
+   operating point finds the proper state. The network is now 820 Ohm and
+   60 pF, with the same corner (note 2.17).
 
 2.2 Latch at power-up
    From a cold supply ramp the three filter DDCC+ see inputs below their
@@ -257,8 +258,11 @@ present circuit are those of run S9, given in the README.
    design must remove the stable latch of the filter, or release it, and
    keep the X follower flat to 10 MHz with a fast mirror. The latch is
    removed since (note 2.14), and the installed design with the extracted
-   core gives 0.565 rad (run S9), so the flat X follower remains the open
-   part.
+   core gives 0.617 rad (run S10 of the README), so the flat X follower
+   remains the open part. Run S9 of commit 12e49b3 gave 0.565 rad with the
+   same DC devices. The compensation devices of note 2.17 change the
+   mismatch draw of every sample, and offset_share, which draws nothing,
+   gives 22.5 mV for one cell in both.
 
 2.6 Overload recovery at the fast corner
    With the sink limiter the filter recovers from a 1.4 Vpp burst at tt and
@@ -287,10 +291,10 @@ present circuit are those of run S9, given in the README.
    mean offset.
 
 2.8 Follower with its real load
-   The loop gain of the vcm follower inside the IP (code 24, filter
+   The loop gain of the vcm follower inside the IP (calibrated code, filter
    biased, damping network and comparator reference in place) crosses
-   over at 10.2 MHz to 10.8 MHz with 73 to 83 degrees of margin (xloop,
-   each corner). It is measured with an AC current injected on the
+   over at 6.0 MHz to 6.2 MHz with 66.5 to 74.8 degrees of margin (xloop,
+   run S10, each corner). It is measured with an AC current injected on the
    follower's input net (xdut.vref) from the testbench, which adds nothing
    to the product. H = v(vcm)/v(vref) is 1.0012 at low frequency, so the
    phase of H/(1 - H) near -180 degrees there is an artefact of the
@@ -433,6 +437,48 @@ present circuit are those of run S9, given in the README.
    numerical. The whole-IP AC benches now force vcm at DC as well, and the
    point is accepted only when all three forcing currents stay below
    100 nA (16 nA on vcm at the slow corner).
+
+2.17 X loops inside the IP
+   The xloop bench measured each DDCC+ alone, with its resistor returned
+   to an ideal source, and core_xloop held vcm, low-pass and band-pass on
+   ideal sources. Measured inside the whole IP, with the loop broken at
+   the gates of M4 (the X input of pair B) and Middlebrook's double
+   injection, DDCC1 had 57.2, 48.0 and 61.6 degrees at tt, slow and fast
+   and DDCC2 66.0, 55.0 and 72.7. R1 and R2 return their X currents into
+   vcm, and above the follower's 10 MHz crossover only the damping network
+   held vcm, at about 1.6 kOhm and nearly resistive near 40 MHz. vcm is y3
+   of DDCC1 and, through the tone source, its y1, and it is y2 of DDCC2
+   through the tone source, so part of the X signal came back on the
+   inputs. With vcm shorted at AC the three loops had 66 degrees at the
+   slow corner.
+
+   In scratch runs on the extracted netlist, a capacitor directly on vcm
+   made its impedance capacitive and restored the DDCC+ loops, but 5 pF
+   already took the follower to 59 degrees at slow. A lower damping
+   resistor alone (500 Ohm with 90 pF) brought DDCC1 only to 58 degrees.
+   A drive-node network in every DDCC+ and in the follower, which shares
+   the ddcc cell, cost the follower 8 degrees at fast and raised the
+   five-output gain error at fast to 1.1 dB. The lag of DDCC1 lowers Q and
+   that of DDCC2 raises it, so both can be compensated with little change
+   in Q.
+
+   DDCC1 therefore has its own cell, ddcc_notch, with 20 kOhm and 60 fF
+   from its drive node to VSS, and the follower keeps ddcc. ddcc_allpass
+   has 10 fF on its drive node, and the damping network is 820 Ohm and
+   60 pF. The review (design review, section 8) found DDCC3 at 59.6
+   degrees at the cold low-RC crossing, so ddcc_highpass's network is now
+   11.8 kOhm and 295 fF. With 490 Ohm integrator leads the band-pass gain
+   at tt sat 0.08 dB high and the worst notch sample fell to 28.9 dB, so
+   the leads are 540 Ohm. In run S10 the loops inside the IP have
+   80.8, 73.2 and 73.7 degrees at tt, 81.1, 66.2 and 72.2 at slow and
+   79.7, 76.9 and 72.7 at fast, the gain error is 0.50, 0.82 and 0.68 dB
+   and the worst notch sample 31.4 dB. The DDCC1 loop crosses over at
+   17 MHz to 19 MHz, and its lag at 1 MHz is 2.5 degrees.
+
+   The outputs bench now reaches its operating point at tt and fast only
+   through its forced fallback. Gmin and source stepping both fail there,
+   and ngspice's transient operating point is rejected by the marker
+   source before the forced point is taken.
 
 3. Bias and comparator
 ----------------------
@@ -762,9 +808,9 @@ present circuit are those of run S9, given in the README.
 ------------
 
 Each block's shortest bench and the calibration ran once at four crossing
-corners with ``make crossings`` on 2026-12-25, with the cells of commit
-12e49b3 (block benches on the schematic cells, the calibration on the
-extracted core). The corners are the cold low-RC crossing (ss, 1.62 V,
+corners with ``make crossings`` on 2026-12-26, with the cells of commit
+ae76437 (block benches on the schematic cells, the calibration and the
+in-IP X loops on the extracted core). The corners are the cold low-RC crossing (ss, 1.62 V,
 -40 C, low R and C), the hot high-RC crossing (ff, 1.62 V, 85 C, high R and
 C) and passives against transistors (ff, 1.98 V, 27 C, high R and C, and
 ss, 1.62 V, 27 C, low R and C). The table below gives the figures.
@@ -772,26 +818,27 @@ ss, 1.62 V, 27 C, low R and C). The table below gives the figures.
 ==========================================  ===========  ===========  ============  ===========
 Figure                                      cold low RC  hot high RC  fast high RC  slow low RC
 ==========================================  ===========  ===========  ============  ===========
-X loop margin, worst of five (deg)          69.2         69.9         70.4          70.6
+X loop margin, worst of eight (deg)         64.9         71.8         72.3          66.9
 X error, worst pair (%)                     5.32         4.30         4.57          3.33
 abs(Iz/Ix), worst cell                      1.0029       1.0040       1.0025        1.0033
-Z resistance, ddcc and ddcc_allpass (MOhm)  1.18, 1.02   1.26, 1.06   2.85, 2.86    0.89, 0.73
+Z resistance, DDCC1 and DDCC2 (MOhm)        1.18, 1.02   1.26, 1.06   2.85, 2.86    0.89, 0.73
 Cx, largest (ddcc_allpass) (fF)             174.6        165.0        150.2         180.5
 bias output (uA)                            6.11         4.16         4.27          6.08
 bias settling, worst ramp (us)              4.8          4.7          5.1           3.7
 largest trim step (%)                       1.74         1.82         1.81          1.73
 trim range C(63)/C(0)                       2.10         2.14         2.14          2.09
 comparator delay (ns)                       2.14         1.84         1.17          2.33
-calibrated code (AC search)                 56 (56)      3 (2)        3 (4)         54 (52)
-calibrated f0 (MHz)                         1.002        0.993        1.027         0.989
-Q at the calibrated code                    1.92         2.15         2.09          1.96
-lowest all-pass, notch in the search (V)    0.90, 0.76   0.84, 0.73   1.09, 0.93    0.91, 0.81
+calibrated code (AC search)                 56 (56)      2 (2)        3 (4)         53 (52)
+calibrated f0 (MHz)                         1.001        1.008        1.026         0.997
+Q at the calibrated code                    1.85         2.08         2.02          1.90
+lowest all-pass, notch in the search (V)    0.90, 0.83   0.83, 0.84   1.09, 1.08    0.91, 0.85
 ==========================================  ===========  ===========  ============  ===========
 
-Every block works at the crossings, and calibration lands within 2 codes of
-the AC search with f0 within 2.8 % of 1 MHz. The bank keeps 3 codes of
-margin at the low end (code 3 at both high-RC crossings) and 7 at the high
-end. The X error misses the project's own limit here as at the main
+Every block works at the crossings, and calibration lands within 1 code of
+the AC search with f0 within 2.6 % of 1 MHz. The bank keeps 2 codes of
+margin at the low end (code 2 at the hot high-RC crossing) and 7 at the
+high end. The worst X loop is DDCC3 inside the IP at the cold low-RC
+crossing. The X error misses the project's own limit here as at the main
 corners. The Z output resistance falls to between 0.73 MOhm and 1.26 MOhm
 at three of the four crossings, below the project's 1.5 MOhm, because the
 bias current follows 1/R upward, and at 85 C the output conductance rises,

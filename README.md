@@ -36,91 +36,100 @@ C2 return to vss. Then f0 = 1/(4·pi·R·C) and Q = 2 with C1 = C2 = C.
 
 ## 2. Results
 
-Each figure below comes from the run named in its row. Run S9 is `.ci/run`
-in a fresh clone of commit 12e49b3 of 2026-12-25 (empty HOME, CI=true,
-1664 s), which ran `signoff run` on signoff/aldquad.toml and
-signoff/core.toml, and the per-corner figures of the own benches come from
-its logs. Run B1 is `signoff sim signoff/aldquad.toml BENCH --corner C` of
-2026-12-25 on the cells of commit 65de131, whose ddcc is unchanged since.
-Run K1 is the same command on commit 12e49b3. The whole-IP benches simulate
-the extracted core (DDCC1, DDCC2, DDCC3, R1, R2 and R3) with the schematic
-netlists of the trim banks, bias, comparator, signal-ground buffer and top.
-The block benches simulate the schematic cells.
+Each figure below comes from the run named in its row. Run S10 is
+`signoff run` on signoff/aldquad.toml and signoff/core.toml in the checkout
+of commit ae76437 of 2026-12-26 (2680 s and 46 s), and the per-corner
+figures of the own benches come from its logs. Run K2 is
+`signoff sim signoff/aldquad.toml BENCH --corner C` on the same commit.
+The whole-IP benches simulate the extracted core (DDCC1, DDCC2, DDCC3, R1,
+R2 and R3) with the schematic netlists of the trim banks, bias,
+comparator, signal-ground buffer and top. The block benches simulate the
+schematic cells.
 
 Table 1 gives the rows of the specification and the project's main rows.
 
 | Row | Limit | tt | slow | fast | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|
-| f0 after calibration, no mismatch (MHz) | 0.95 to 1.05 | 1.005 | 1.002 | 1.013 | extracted core | S9 | met without mismatch |
-| calibration done after reset release (us) | at most 60 | 49.7 | 49.7 | 49.7 | extracted core | S9 | met |
-| final code (AC search gives) | within 2 | 23 (23) | 7 (7) | 46 (47) | extracted core | S9 | met |
-| band-pass Q at the final code | 1.7 to 2.3 | 2.02 | 1.95 | 2.08 | extracted core | S9 | met |
-| gain error of the five outputs (dB) | at most 1 | 0.30 | 0.74 | 0.69 | extracted core | S9 | met |
-| notch depth, worst of 50 mismatch samples (dB) | at least 20 | 31.0 | | | extracted core | S9 | met |
-| decision phase error, 3 sigma of 50 samples (rad) | within 0.1 | 0.565 | | | extracted core | S9 | not met, pending |
-| band-pass THD, 200 mVpp at f0, strobe stopped (%) | at most 1 | | 0.21 | | extracted core | S9 | met |
-| supply current (uA) | at most 400 | 384 | | | extracted core | S9 | met |
-| X loop phase margin, worst of five (deg) | at least 60 | 70.3 | 68.6 | 70.9 | schematic | S9 | met |
-| bias reference current after 1 us and 100 us ramps (uA) | at least 1 | 2.64 | 1.85 | 3.65 | schematic | S9 | met |
-| bias settling from 90 % supply (us) | at most 20 | 0.41 | 0.62 | 0.29 | schematic | S9 | met |
-| overload recovery | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | extracted core | S9 | met |
-| release from the three forced states, worst | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | extracted core | S9 | met |
-| core notch depth, core alone (dB) | at least 20 | 32.0 | 23.7 | 28.2 | extracted | S9 | met |
-| core X loop margin, worst of three (deg) | at least 60 | 74.0 | 66.0 | 74.3 | extracted | S9 | met |
-| core DRC errors, LVS | 0, match | 0, match | | | layout | S9 | met |
+| f0 after calibration, no mismatch (MHz) | 0.95 to 1.05 | 1.016 | 1.001 | 1.012 | extracted core | S10 | met without mismatch |
+| calibration done after reset release (us) | at most 60 | 49.7 | 49.7 | 49.7 | extracted core | S10 | met |
+| final code (AC search gives) | within 2 | 22 (23) | 7 (7) | 46 (47) | extracted core | S10 | met |
+| band-pass Q at the final code | 1.7 to 2.3 | 1.95 | 1.88 | 2.00 | extracted core | S10 | met |
+| gain error of the five outputs (dB) | at most 1 | 0.50 | 0.82 | 0.68 | extracted core | S10 | met |
+| notch depth, worst of 50 mismatch samples (dB) | at least 20 | 31.4 | | | extracted core | S10 | met |
+| decision phase error, 3 sigma of 50 samples (rad) | within 0.1 | 0.617 | | | extracted core | S10 | not met, pending |
+| band-pass THD, 200 mVpp at f0, strobe stopped (%) | at most 1 | | 0.23 | | extracted core | S10 | met |
+| supply current (uA) | at most 400 | 384 | | | extracted core | S10 | met |
+| X loop phase margin, worst of four cells alone and four loops in the IP (deg) | at least 60 | 70.6 | 66.2 | 66.5 | schematic cells, extracted core in the IP | S10 | met |
+| bias reference current after 1 us and 100 us ramps (uA) | at least 1 | 2.64 | 1.85 | 3.65 | schematic | S10 | met |
+| bias settling from 90 % supply (us) | at most 20 | 0.41 | 0.62 | 0.29 | schematic | S10 | met |
+| overload recovery | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | extracted core | S10 | met |
+| release from the three forced states, worst | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | extracted core | S10 | met |
+| core notch depth, core alone (dB) | at least 20 | 43.4 | 25.7 | 24.2 | extracted | S10 | met |
+| core X loop margin, worst of three (deg) | at least 60 | 75.9 | 70.3 | 76.2 | extracted | S10 | met |
+| core DRC errors, LVS | 0, match | 0, match | | | layout | S10 | met |
 | model f0 against transistors (%) | at most 3 | | | | | | not built yet |
-| SAR bench failures, unknown outputs | 0, 0 | 0, 0 | | | logic | S9 | met |
+| SAR bench failures, unknown outputs | 0, 0 | 0, 0 | | | logic | S10 | met |
 | SAR flow violations and slack | 0, at least 0 | | | | | | not built yet |
 
 Every whole-IP transient starts from a cold supply ramp through the 25 us
 hold. No mismatch sample latches any more (design notes 2.14), and the
-notch is 30 dB deep or more in every sample of S9, which meets its stretch
+notch is 30 dB deep or more in every sample of S10, which meets its stretch
 row.
 
 f0 after calibration is given without mismatch. The untrimmed offsets of
 the phase error row, which is not met, move the calibrated f0, and some
 mismatch samples end outside 1.00 MHz +/-5 % (failing). The 3 % stretch
 row is met only without mismatch. The band-pass offset over the 50 samples
-is 33.3 mV sigma, with the comparator at 3.0 mV sigma, which sets the
-phase error of 0.565 rad. A redesigned ddcc met the row in a scratch run
+is 38.6 mV sigma, with the comparator at 2.4 mV sigma, which sets the
+phase error of 0.617 rad. A redesigned ddcc met the row in a scratch run
 (0.073 rad) but failed the gain error, and was not installed (design notes
 2.5).
+
+The X loop row covers each DDCC+ cell and the signal-ground buffer alone
+with its resistor load, and the three filter DDCC+ and the buffer inside
+the whole IP, where vcm is a Y input of the filter DDCC+ and the return of
+R1, R2 and R3 (design notes 2.17). The buffer's loop while the IP is held
+at power-up is not yet covered by a bench, and stands in `signoff/pending`
+with its scratch figures.
 
 Table 2 gives the figures of the project's own block benches.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| DDCC+ X error, worst pair, ddcc_highpass at +/-0.46 V (%) | 1.17 | 3.83 | 1.14 | S9, ddcc_range |
-| DDCC+ X error, worst pair, ddcc at +/-0.2 V (%) | 3.54 | 3.26 | 3.99 | S9, ddcc_range |
-| DDCC+ X error, worst pair, ddcc_allpass at +/-0.2 V (%) | 2.63 | 2.26 | 2.96 | S9, ddcc_range |
-| DDCC+ DC loop gain, 40 kOhm (dB) | 33.5 | 35.9 | 31.4 | S9, ddcc_range |
-| Iz/Ix at 1 MHz, ddcc, ddcc_highpass, ddcc_allpass | 1.0028, 0.9999, 1.0027 | 1.0027, 0.9981, 1.0026 | 1.0029, 1.0006, 1.0028 | S9, ddcc_transfer |
-| Iz/Ix phase at 1 MHz, same order (deg) | 0.22, 0.83, 0.59 | 0.26, 0.96, 0.68 | 0.19, 0.70, 0.49 | S9, ddcc_transfer |
-| Z output resistance over VCM +/-0.2 V, same order (MOhm) | 1.81, 1.83, 1.67 | 1.87, 1.89, 1.65 | 1.67, 1.69, 1.59 | S9, ddcc_transfer |
-| X node capacitance Cx, same order (fF) | 62.3, 57.9, 164.0 | 64.8, 60.8, 172.2 | 59.3, 54.6, 154.3 | S9, ddcc_transfer |
-| X follower crossover, ddcc1, ddcc2, ddcc3, buffer, buffer in the IP (MHz) | 44.0, 33.4, 42.1, 35.9, 10.2 | 58.0, 37.9, 51.5, 42.8, 10.7 | 39.4, 31.7, 40.9, 33.4, 10.2 | S9, xloop |
-| X follower lag at 1 MHz, ddcc1, ddcc2, ddcc3, buffer (deg) | 1.23, 1.08, 0.46, 1.74 | 1.09, 0.86, 0.26, 1.63 | 1.29, 1.22, 0.54, 1.76 | S9, xloop |
-| bias output current (uA), and times R against tt | 5.01, 1.002 | 4.47, 0.982 | 5.82, 1.033 | S9, startup |
+| DDCC+ X error, worst pair, ddcc_highpass at +/-0.46 V (%) | 1.17 | 3.83 | 1.14 | S10, ddcc_range |
+| DDCC+ X error, worst pair, ddcc_notch at +/-0.2 V (%) | 3.54 | 3.26 | 3.99 | S10, ddcc_range |
+| DDCC+ X error, worst pair, ddcc_allpass at +/-0.2 V (%) | 2.63 | 2.26 | 2.96 | S10, ddcc_range |
+| DDCC+ DC loop gain, 40 kOhm (dB) | 33.5 | 35.9 | 31.4 | S10, ddcc_range |
+| Iz/Ix at 1 MHz, ddcc_notch, ddcc_highpass, ddcc_allpass | 1.0028, 1.0000, 1.0027 | 1.0027, 0.9981, 1.0026 | 1.0029, 1.0006, 1.0028 | S10, ddcc_transfer |
+| Iz/Ix phase at 1 MHz, same order (deg) | 0.22, 0.83, 0.59 | 0.26, 0.96, 0.68 | 0.19, 0.70, 0.49 | S10, ddcc_transfer |
+| Z output resistance over VCM +/-0.2 V, same order (MOhm) | 1.81, 1.83, 1.67 | 1.87, 1.89, 1.65 | 1.67, 1.69, 1.59 | S10, ddcc_transfer |
+| X node capacitance Cx, same order (fF) | 62.3, 57.9, 164.0 | 64.8, 60.8, 172.2 | 59.3, 54.6, 154.3 | S10, ddcc_transfer |
+| X follower crossover, cells alone, ddcc1, ddcc2, ddcc3, buffer (MHz) | 21.6, 30.9, 33.2, 35.9 | 22.6, 34.2, 36.6, 42.8 | 22.1, 29.8, 33.9, 33.4 | S10, xloop |
+| X follower crossover in the IP, same order (MHz) | 17.6, 32.0, 26.5, 6.0 | 19.1, 37.8, 28.9, 6.2 | 17.4, 29.4, 26.9, 6.2 | S10, xloop |
+| X loop margin in the IP, same order (deg) | 80.8, 73.2, 73.7, 70.6 | 81.1, 66.2, 72.2, 74.8 | 79.7, 76.9, 72.7, 66.5 | S10, xloop |
+| X follower lag at 1 MHz, ddcc1, ddcc2, ddcc3, buffer (deg) | 2.54, 1.22, 0.71, 1.74 | 2.47, 1.01, 0.52, 1.63 | 2.45, 1.34, 0.77, 1.76 | S10, xloop |
+| bias output current (uA), and times R against tt | 5.01, 1.002 | 4.47, 0.982 | 5.82, 1.033 | S10, startup |
 | trim capacitance at codes 0, 1, 32, 63 (pF) | 5.37, 5.47, 8.43, 11.40 | 6.13, 6.24, 9.65, 13.05 | 4.67, 4.75, 7.31, 9.87 | S8, trim |
-| trim f0 step, largest and smallest (%) | 1.78, 0.85 | 1.79, 0.85 | 1.77, 0.84 | S9, trim |
-| comparator delay at 10 mV (ns) | 1.59 | 2.14 | 1.34 | S9, comparator |
-| lowest all-pass and notch during calibration (V) | 1.00, 0.87 | 0.87, 0.69 | 1.12, 1.06 | S9, cal |
-| kickback residual before the next strobe (mV) | -2.8 | -1.1 | | K1, kickback |
-| ddcc offset, one-sigma sum of the device groups (mV) | 22.5 | | | B1, offset_share |
+| trim f0 step, largest and smallest (%) | 1.78, 0.85 | 1.79, 0.85 | 1.77, 0.84 | S10, trim |
+| comparator delay at 10 mV (ns) | 1.59 | 2.14 | 1.34 | S10, comparator |
+| lowest all-pass and notch during calibration (V) | 0.99, 1.01 | 0.86, 0.67 | 1.12, 1.11 | S10, cal |
+| kickback residual before the next strobe (mV) | -2.6 | -1.1 | | K2, kickback |
+| ddcc_notch offset, one-sigma sum of the device groups (mV) | 22.5 | | | K2, offset_share |
 
 Run S8 is `.ci/run` on commit bb9271c, whose trim bank is unchanged since.
-The X error of ddcc and ddcc_allpass, and of ddcc_highpass pair A at the
+The X error of ddcc_notch and ddcc_allpass, and of ddcc_highpass pair A at the
 slow corner, misses the project's own 2 % limit after three attempts, and
 stands in `signoff/pending` with its cause. The crossing corners are
 recorded in doc/design_notes.rst, section 7.
 
-The core layout (doc/core_layout.png) is 235.6 x 1007.5 um (0.237 mm2 in
-S9). R1 and R2 are two 5 kOhm units each in one common-centroid row with a
+The core layout (doc/core_layout.png) is 236.6 x 1003.0 um (0.237 mm2 in
+S10). R1 and R2 are two 5 kOhm units each in one common-centroid row with a
 dummy at each end, R3 is eight units beside them, and the input devices sit
 in isolated p-wells inside a deep n-well. Each input pair sits in a section
 with its tails and its Rs, drawn as eight chained strips, so every
 pair-source node carries only 26 fF to 27 fF of extracted capacitance.
-DDCC2 is drawn from the ddcc rows with its larger X and Z stage.
+DDCC1 and DDCC2 are drawn from the same rows, DDCC2 with its larger X and
+Z stage, and each has its drive-node compensation beside its NMOS mirror.
 
 The full table of every row, with its status, is printed by `signoff run`.
 Rows that are not met yet, and parts not built yet, are listed with their
@@ -211,7 +220,7 @@ during calibration.
 
 | Folder | Contents |
 |---|---|
-| cells | one SPICE subcircuit a file: ddcc, ddcc_allpass, ddcc_highpass, core, trim, bias, comparator, aldquad |
+| cells | one SPICE subcircuit a file: ddcc, ddcc_notch, ddcc_allpass, ddcc_highpass, core, trim, bias, comparator, aldquad |
 | rtl | sar_cal, its d_cosim wrapper and its Icarus testbench |
 | benches | ngspice testbenches and the calibration bench script |
 | aldquad | measurement code: f0 and Q fit, gain error, notch depth, THD, supply current |
