@@ -190,7 +190,7 @@ rforcecm  forcecmr  vcm       1e12
 * Every AC run solves its operating point again, and each is accepted
 * only when it is no transient point, every filter node lies within
 * 0.25 V of vcm, low-pass and band-pass sit within 1 mV of their forced
-* levels, and every forcing current stays below 100 nA, so that it solves
+* levels, and every forcing current stays below 40 nA, so that it solves
 * the unforced circuit.
 .control
 option keepopinfo
@@ -228,7 +228,8 @@ let rejected = (v(marker) gt 0.5) or (abs(v(lowpass) - v(vcm)) gt 0.25)
 + or (abs(v(bandpass) - v(vcm)) gt 0.25) or (abs(v(notch) - v(vcm)) gt 0.25)
 + or (abs(v(allpass) - v(vcm)) gt 0.25) or (abs(v(highpass) - v(vcm)) gt 0.25)
 + or (abs(v(lowpass) - $lowpass_up) gt 1m) or (abs(v(bandpass) - $bandpass_up) gt 1m)
-+ or (abs(force_lp) ge 100n) or (abs(force_bp) ge 100n) or (abs(force_cm) ge 100n)
++ or (abs(force_lp) ge 40n) or (abs(force_bp) ge 40n) or (abs(force_cm) ge 40n)
+echo "run {label}: forcing currents $&force_lp, $&force_bp, $&force_cm A"
 if rejected
   echo "error: xloop: the operating point of run {label} is rejected (forcing $&force_lp, $&force_bp, $&force_cm A)"
   quit 1

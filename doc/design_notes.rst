@@ -465,15 +465,49 @@ present circuit are those of run S9, given in the README.
    DDCC1 therefore has its own cell, ddcc_notch, with 20 kOhm and 60 fF
    from its drive node to VSS, and the follower keeps ddcc. ddcc_allpass
    has 10 fF on its drive node, and the damping network is 820 Ohm and
-   60 pF. The review (design review, section 8) found DDCC3 at 59.6
-   degrees at the cold low-RC crossing, so ddcc_highpass's network is now
-   11.8 kOhm and 295 fF. With 490 Ohm integrator leads the band-pass gain
-   at tt sat 0.08 dB high and the worst notch sample fell to 28.9 dB, so
+   60 pF. The review found DDCC3 at 59.6 degrees at the cold low-RC
+   crossing, so ddcc_highpass's network is now 11.8 kOhm and 295 fF.
+   With 490 Ohm integrator leads the band-pass gain at tt sat 0.08 dB high and the worst notch sample fell to 28.9 dB, so
    the leads are 540 Ohm. In run S10 the loops inside the IP have
    80.8, 73.2 and 73.7 degrees at tt, 81.1, 66.2 and 72.2 at slow and
    79.7, 76.9 and 72.7 at fast, the gain error is 0.50, 0.82 and 0.68 dB
    and the worst notch sample 31.4 dB. The DDCC1 loop crosses over at
    17 MHz to 19 MHz, and its lag at 1 MHz is 2.5 degrees.
+
+   The mend was reviewed before it was built by one reviewer who had no
+   part in it (design review, section 8, row X1), with scratch runs of the
+   in-IP loop deck and of the block benches on the extracted core. Its
+   findings:
+
+   - While the IP is held (hold high, code 63, low-pass and band-pass tied
+     to vcm), about 23 pF of trim capacitance sits on vcm through the tie
+     gates with little damping, and the buffer loop has 55.0, 74.4 and
+     49.8 degrees at tt, slow and fast. Not mended; it stands in
+     signoff/pending, and no bench measures the held state yet.
+   - DDCC3 had 59.6 degrees at the cold low-RC crossing (ss, 1.62 V,
+     -40 C, low R and C, code 52). Mended by the larger network above;
+     ``make crossings`` covers it.
+   - Over five mismatch seeds at the slow corner, the proposal left DDCC3
+     at 59.9 degrees and DDCC2 at 60.1. The row is held without mismatch,
+     as the specification sets it; this was a scratch run only.
+   - The damping resistor (w = 2 um, l = 3.8 um) is 817 Ohm at tt, not the
+     750 Ohm proposed. It is kept, and stated as 820 Ohm.
+   - ddcc_notch was missing from the cell lists, from ddcc_range,
+     ddcc_transfer and the cells-alone part of xloop, and offset_share
+     measured the buffer's cell. Each now measures ddcc_notch.
+
+   What held in the review's runs: the in-IP margins with kit devices at
+   the three corners and five crossings, the five-output gain error at
+   code 24 (0.46 to 0.78 dB), the band-pass THD at slow, overload
+   recovery and release from the three forced states at every corner, the
+   supply current, vcm settling at power-up and after a vcm fault, and
+   both MIM sizes in the kit's generator. The review did not run the
+   calibration or 48 of the 50 notch samples.
+
+   xloop accepts its forced point only when every forcing current stays
+   below 40 nA, and prints the currents. In ``signoff sim`` of xloop at tt,
+   slow and fast on the commit that sets that bound (2026-12-26), they are
+   7.0 nA or less (vcm at slow), and the margins are those of run S10.
 
    The outputs bench now reaches its operating point at tt and fast only
    through its forced fallback. Gmin and source stepping both fail there,

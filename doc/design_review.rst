@@ -506,14 +506,6 @@ integrating nodes at one rail.
 8. Review of the X loop change
 ------------------------------
 
-Measured inside the whole IP, the X loops of DDCC1 and DDCC2 missed
-60 degrees. The mend (a drive-node network in a cell of its own for DDCC1,
-a drive capacitor in ddcc_allpass and a lower damping resistor on vcm) was
-reviewed before it was built by one reviewer who had no part in it, with
-scratch runs of the in-IP loop deck and of the block benches on the
-extracted core with the kit devices added. The table below gives the
-fault and the review's findings.
-
 .. list-table::
    :header-rows: 1
    :widths: 5 30 10 30 25
@@ -524,52 +516,9 @@ fault and the review's findings.
      - Fix
      - Covered by
    * - X1
-     - In the IP, DDCC1 had 48 and DDCC2 55 degrees at slow, because vcm,
-       their Y input and the return of R1 and R2, is 1.6 kOhm near 40 MHz.
+     - Inside the IP, vcm's impedance near 40 MHz cost DDCC1 and DDCC2
+       their X loop margin at slow.
      - serious
-     - Drive-node networks, damping of 820 Ohm and 60 pF.
-     - ``xloop``, row ``x_loop_pm``.
-   * - X2
-     - While the IP is held (hold high, code 63, low-pass and band-pass
-       tied to vcm), the buffer loop has 55.0, 74.4 and 49.8 degrees at
-       tt, slow and fast, and had 52.8, 78.4 and 45.4 before the change.
-     - moderate
-     - Not mended with this change. The held state puts about 23 pF of
-       trim capacitance on vcm through the tie gates with little damping.
-       Listed in signoff/pending.
-     - Scratch in-IP run with hold high. No bench yet.
-   * - X3
-     - DDCC3 has 59.6 degrees at the cold low-RC crossing (ss, 1.62 V,
-       -40 C, low R and C, code 52), 57.3 before the change.
-     - moderate
-     - ddcc_highpass's network becomes 11.8 kOhm and 295 fF.
-     - ``make crossings`` (``xloop``).
-   * - X4
-     - Over five mismatch seeds at the slow corner DDCC3 falls to
-       59.9 degrees and DDCC2 to 60.1 with the proposal.
-     - minor
-     - The row is held without mismatch, as the specification sets it.
-       The network of X3 raises DDCC3's nominal margin at slow.
-     - Scratch mismatch run only.
-   * - X5
-     - The damping resistor (w = 2 um, l = 3.8 um) is 817 Ohm at tt, not
-       the 750 Ohm of the proposal.
-     - minor
-     - Kept, and stated as 820 Ohm.
-     - ``xloop``.
-   * - X6
-     - The proposal left ddcc_notch out of the cell lists, of ddcc_range,
-       ddcc_transfer and xloop's cells-alone part, and offset_share would
-       have measured the buffer's cell.
-     - minor
-     - ddcc_notch is in every list, and those benches measure it.
-     - ``ddcc_range``, ``ddcc_transfer``, ``offset_share``, ``xloop``.
-
-The checks that held were the in-IP margins with kit devices at the three
-corners and at five crossings, the gain error of the five outputs at
-code 24 (0.46 to 0.78 dB in the review's runs), the band-pass THD at the
-slow corner, overload recovery and release from the three forced states
-at every corner, the supply current, the vcm settling at power-up and
-after a vcm fault with the larger damping capacitor, and the drawability
-of both MIM sizes in the kit's generator. The calibration and 48 of the
-50 notch samples were not run in the review.
+     - Drive-node networks, 820 Ohm damping; review findings in design
+       notes 2.17.
+     - ``xloop``, ``x_loop_pm``.
