@@ -121,6 +121,6 @@ xppz    z       pbias z_load vdd    sky130_fd_pr__pfet_01v8 w=90   l=2   ad=26.1
 * of the X signal comes back in phase inside the IP. The network moves the
 * crossover to about 18 MHz, and its zero keeps the phase there.
 xrz     drive   comp    vss         sky130_fd_pr__res_high_po_0p35 l=19.1                                    $ 20 k, zero near 130 MHz
-xcc     comp    vss                 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33                                   $ 60 fF, crossover near 20 MHz
+xcc     comp    vss                 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33                                   $ 60 fF, crossover near 18 MHz
 
 .ends ddcc_notch

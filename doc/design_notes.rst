@@ -467,8 +467,9 @@ present circuit are those of run S9, given in the README.
    has 10 fF on its drive node, and the damping network is 820 Ohm and
    60 pF. The review found DDCC3 at 59.6 degrees at the cold low-RC
    crossing, so ddcc_highpass's network is now 11.8 kOhm and 295 fF.
-   With 490 Ohm integrator leads the band-pass gain at tt sat 0.08 dB high and the worst notch sample fell to 28.9 dB, so
-   the leads are 540 Ohm. In run S10 the loops inside the IP have
+   With 490 Ohm integrator leads the band-pass gain at tt sat 0.08 dB
+   high and the worst notch sample fell to 28.9 dB, so the leads are
+   540 Ohm. In run S10 the loops inside the IP have
    80.8, 73.2 and 73.7 degrees at tt, 81.1, 66.2 and 72.2 at slow and
    79.7, 76.9 and 72.7 at fast, the gain error is 0.50, 0.82 and 0.68 dB
    and the worst notch sample 31.4 dB. The DDCC1 loop crosses over at
@@ -844,10 +845,10 @@ present circuit are those of run S9, given in the README.
 Each block's shortest bench and the calibration ran once at four crossing
 corners with ``make crossings`` on 2026-12-26, with the cells of commit
 ae76437 (block benches on the schematic cells, the calibration and the
-in-IP X loops on the extracted core). The corners are the cold low-RC crossing (ss, 1.62 V,
--40 C, low R and C), the hot high-RC crossing (ff, 1.62 V, 85 C, high R and
-C) and passives against transistors (ff, 1.98 V, 27 C, high R and C, and
-ss, 1.62 V, 27 C, low R and C). The table below gives the figures.
+in-IP X loops on the extracted core). The corners are the cold low-RC
+crossing (ss, 1.62 V, -40 C, low R and C), the hot high-RC crossing (ff,
+1.62 V, 85 C, high R and C) and passives against transistors (ff, 1.98 V,
+27 C, high R and C, and ss, 1.62 V, 27 C, low R and C). The table below gives the figures.
 
 ==========================================  ===========  ===========  ============  ===========
 Figure                                      cold low RC  hot high RC  fast high RC  slow low RC
