@@ -54,7 +54,7 @@ Table 1 gives the rows of the specification and the project's main rows.
 | calibration done after reset release (us) | at most 60 | 49.7 | 49.7 | 49.7 | extracted core | S10 | met |
 | final code (AC search gives) | within 2 | 22 (23) | 7 (7) | 46 (47) | extracted core | S10 | met |
 | band-pass Q at the final code | 1.7 to 2.3 | 1.95 | 1.88 | 2.00 | extracted core | S10 | met |
-| gain error of the five outputs (dB) | at most 1 | 0.50 | 0.82 | 0.68 | extracted core | S10 | met |
+| gain error of the five outputs, each in its passband at f0/5, f0 and 5 f0 (dB) | at most 1 | 0.50 | 0.82 | 0.68 | extracted core | S10 | met |
 | notch depth, worst of 50 mismatch samples (dB) | at least 20 | 31.4 | | | extracted core | S10 | met |
 | decision phase error, 3 sigma of 50 samples (rad) | within 0.1 | 0.617 | | | extracted core | S10 | not met, pending |
 | band-pass THD, 200 mVpp at f0, strobe stopped (%) | at most 1 | | 0.23 | | extracted core | S10 | met |
@@ -88,9 +88,11 @@ phase error of 0.617 rad. A redesigned ddcc met the row in a scratch run
 The X loop row covers each DDCC+ cell and the signal-ground buffer alone
 with its resistor load, and the three filter DDCC+ and the buffer inside
 the whole IP, where vcm is a Y input of the filter DDCC+ and the return of
-R1, R2 and R3 (design notes 2.17). The buffer's loop while the IP is held
-at power-up is not yet covered by a bench, and stands in `signoff/pending`
-with its scratch figures.
+R1, R2 and R3 (design notes 2.17). While the IP is held at power-up, the
+buffer's loop fails the 60-degree row at tt and fast and is not mended: a
+scratch run gives 55.0, 74.4 and 49.8 degrees at tt, slow and fast. No
+bench measures the held state yet, and the finding stands in
+`signoff/pending`.
 
 Table 2 gives the figures of the project's own block benches.
 
@@ -206,9 +208,10 @@ after a large change of temperature.
 Every figure of this datasheet is taken with the loads in the next table,
 which are the most that the outputs may drive. Notch, all-pass and
 high-pass are the X nodes of the current conveyors, whose follower loops
-lose phase margin with capacitance. Low-pass and band-pass are the
-integrating nodes, so any load there moves f0 and Q unless it is connected
-during calibration.
+lose phase margin with capacitance. The bandwidth of those followers makes
+the high-pass and notch outputs fall below the ideal response above 5 f0.
+Low-pass and band-pass are the integrating nodes, so any load there moves
+f0 and Q unless it is connected during calibration.
 
 | Output | Maximum load |
 |---|---|
