@@ -89,9 +89,10 @@ The X loop row covers each DDCC+ cell and the signal-ground buffer alone
 with its resistor load, and the three filter DDCC+ and the buffer inside
 the whole IP, where vcm is a Y input of the filter DDCC+ and the return of
 R1, R2 and R3 (design notes 2.17). While the IP is held at power-up, the
-buffer's loop fails the 60-degree row at tt and fast and is not mended: a
-scratch run gives 55.0, 74.4 and 49.8 degrees at tt, slow and fast. No
-bench measures the held state yet, and the finding stands in
+buffer's loop fails the 60-degree row at tt and fast and is not mended: the
+scratch run of the in-IP loop deck in the review of the X loop change
+(design notes 2.17) gives 55.0, 74.4 and 49.8 degrees at tt, slow and fast.
+No bench measures the held state yet, and the finding stands in
 `signoff/pending`.
 
 Table 2 gives the figures of the project's own block benches.
